@@ -1,0 +1,146 @@
+cedstore_det thresholds on slow and fast rail ramps
+* ============================================================================
+* det.sp  rail detector thresholds and delay
+* ============================================================================
+
+.include spice/cedstore_det.spice
+
+* Default gmin across the kit junctions is comparable with the divider current
+* and skews the taps, so it is lowered here.
+.option gmin=1e-15
+
+* ----------------------------------------------------------------------------
+* Rail ramp
+* ----------------------------------------------------------------------------
+
+* Slow sections run at 20 mV/ms from 50 mV outside each threshold window and
+* the rail moves fast only between them. The fast section rises at 2 V/ms
+* through VH and falls at 10 V/ms through VL to 1.2 V, as in a burst. The
+* last two sections set rail_hi above VH, settle 1 ms at 1.76 V and step the
+* rail in 100 ns to 1.45 V and then to 1.40 V, as a phase edge of the pump
+* drivers does.
+vrail  supply 0 pwl(
++  0       1.40
++  1m      1.40
++  1.5m    1.65
++  11.5m   1.85
++  12m     1.60
++  22m     1.40
++  22.5m   1.40
++  22.55m  1.55
++  22.725m 1.90
++  23.5m   1.90
++  23.57m  1.20
++  24m     1.20
++  24.5m   1.90
++  25m     1.90
++  25.2m   1.76
++  26.2m   1.76
++  26.2001m 1.45
++  26.5m   1.45
++  26.7m   1.90
++  27m     1.90
++  27.2m   1.76
++  28.2m   1.76
++  28.2001m 1.40
++  28.5m   1.40 )
+rrail  supply rail 10k
+
+* ----------------------------------------------------------------------------
+* Reference
+* ----------------------------------------------------------------------------
+
+vvref  vrefsrc 0 0.5
+rvref  vrefsrc vref 1meg
+
+* ----------------------------------------------------------------------------
+* Detector and its load
+* ----------------------------------------------------------------------------
+
+xdet   rail vref rail_hi 0 cedstore_det
+xload  rail_hi 0 0 0 rail rail runlogic sky130_fd_sc_hd__nor2_1
+
+.control
+set num_threads=1
+save v(supply) v(rail_hi)
+tran 2u 28.5m
+
+* Edges of rail_hi are judged at 0.7 V so every corner's rail can reach it.
+* The rail is read at the source side of rrail because the switching current
+* of the detector dips the rail node itself by tens of mV at the edge.
+let th_rise = -1
+let th_fall = -1
+let th_rise_fast = -1
+let th_fall_fast = -1
+let t_fall_fast = -1
+let t_rise_fast = -1
+meas tran th_rise      find v(supply) when v(rail_hi)=0.7 rise=1 td=1.5m
+meas tran th_fall      find v(supply) when v(rail_hi)=0.7 fall=1 td=12m
+meas tran th_rise_fast find v(supply) when v(rail_hi)=0.7 rise=1 td=22.5m
+meas tran th_fall_fast find v(supply) when v(rail_hi)=0.7 fall=1 td=23.5m
+meas tran t_fall_fast  when v(rail_hi)=0.7 fall=1 td=23.5m
+meas tran t_rise_fast  when v(rail_hi)=0.7 rise=1 td=22.5m
+
+let valid = 1
+if th_rise < 0 or th_fall < 0 or th_rise_fast < 0 or th_fall_fast < 0 or t_fall_fast < 0
+  let valid = 0
+end
+
+* delay from the rail crossing the slow-ramp VL to rail_hi falling
+let t_cross = -1
+if valid = 1
+  meas tran t_cross when v(supply)=$&th_fall fall=1 td=23.5m
+  if t_cross < 0
+    let valid = 0
+  end
+end
+
+if valid = 1
+  let vh = th_rise
+  let vl = th_fall
+  let hyst_mv = (vh - vl)*1e3
+  let delay_fall_us = (t_fall_fast - t_cross)*1e6
+  print vh vl hyst_mv delay_fall_us
+
+  * a fast threshold is printed only where rail_hi moved before the ramp ended
+  if t_rise_fast < 22.725e-3
+    let vh_fast = th_rise_fast
+    print vh_fast
+  else
+    echo "rail_hi rose after the 2 V/ms ramp ended"
+  end
+  if t_fall_fast < 23.57e-3
+    let vl_fast = th_fall_fast
+    print vl_fast
+  else
+    echo "rail_hi fell after the 10 V/ms ramp ended"
+  end
+else
+  echo "det measure failed"
+end
+
+* Release after each rail step, judged at half the stepped rail. rail_hi must
+* be high before the step and fall before the rail rises again.
+let hi_before = -1
+let t_release = -1
+meas tran hi_before find v(rail_hi) at=26.199m
+meas tran t_release when v(rail_hi)=0.725 fall=1 td=26.2m
+if hi_before > 0.88 and t_release > 26.2e-3 and t_release < 26.5e-3
+  let release_us = (t_release - 26.2e-3)*1e6
+  print release_us
+else
+  echo "no release after the step to 1.45 V"
+end
+
+let hi_before = -1
+let t_release = -1
+meas tran hi_before find v(rail_hi) at=28.199m
+meas tran t_release when v(rail_hi)=0.7 fall=1 td=28.2m
+if hi_before > 0.88 and t_release > 28.2e-3 and t_release < 28.5e-3
+  let release_deep_us = (t_release - 28.2e-3)*1e6
+  print release_deep_us
+else
+  echo "no release after the step to 1.40 V"
+end
+.endc
+.end

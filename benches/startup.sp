@@ -1,0 +1,52 @@
+cedstore startup: from empty on the harvester rail, test_en low
+* ============================================================================
+* startup.sp  first bursts from an empty store and rail
+* ============================================================================
+
+.include spice/cedstore.spice
+
+* ----------------------------------------------------------------------------
+* Harvester model: 300 nA Norton source, 20 MOhm, 1.9 V limiter, 100 pF rail
+* ----------------------------------------------------------------------------
+
+iharvest 0      rail   300n
+rshunt   rail   0      20meg
+dlimit   rail   clamp  dclamp
+vclamp   clamp  0      1.9
+xcrail   rail   0      sky130_fd_pr__cap_mim_m3_1 w=223 l=223
+.model dclamp d(is=1e-14 n=0.2)
+
+* ----------------------------------------------------------------------------
+* Reference, test pin and store
+* ----------------------------------------------------------------------------
+
+vref_src vref_in 0       0.5
+rref     vref_in vref    1meg
+vtest    test_in 0       0
+rtest    test_in test_en 10k
+
+* 100 pF store as a series pair of kit MIM, mid node at half the store
+xcstore1 smid    store   sky130_fd_pr__cap_mim_m3_1 w=316 l=316
+xcstore2 smid    0       sky130_fd_pr__cap_mim_m3_1 w=316 l=316
+
+* 4 nA load that fades out near an empty store
+bload    store   0       i = 4n * (1 - exp(-max(v(store), 0) / 50m))
+
+xdut     rail store vref test_en run full 0      cedstore
+
+vmid     mid     0       {vdd/2}
+
+.ic v(rail)=0 v(store)=0 v(smid)=0
+
+* the limit and detector dividers carry picoamps, far below the default gmin
+.option gmin=1e-15
+
+.control
+set num_threads=1
+save v(rail) v(run) v(store) v(xdut.xcore.p1) v(xdut.xcore.p2) v(mid)
+tran 1u 12m uic
+let level = v(mid)[0]
+echo "level_v = $&level"
+wrdata startup.txt v(rail) v(run) v(xdut.xcore.p1) v(xdut.xcore.p2) v(store)
+.endc
+.end

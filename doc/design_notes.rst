@@ -1,0 +1,169 @@
+.. ===========================================================================
+.. design_notes.rst  design failures met, with cause and fix
+.. ===========================================================================
+
+=========================
+cedstore design notes
+=========================
+
+Each entry is a failure met while the first cut was designed and simulated on
+the schematic, with its cause and the fix that is now in the design. Entries
+still open are marked so and stand in ``signoff/pending``.
+
+1. Bias reference and oscillator
+================================
+
+1.1 Start-up device stalled
+   The first start-up device, a pfet from the gate line into nbias with its
+   well on the rail, was turned off part way by body effect. Start-up took
+   1-2 ms at tt and did not finish at ss_cold. Tying its well to its source
+   still left 5 ms at ss_cold, because the 200 fF gate line was discharged by
+   a picoamp mirror. The start-up is now a sense node coupled to the rail by a
+   small MIM, which lifts nbias and pulls down both gate and drain lines of
+   the self-cascode while it is high. Pulling only the gate line left a false
+   state at ff_hot with 37 nA in the core. The reference now settles in 40-50
+   us at every corner and follows a 10 ms rail ramp.
+
+1.2 Ring duty cycle and DC stall
+   A ring starved on its pull-down side only ran at 9 % duty. Both sides are
+   now starved, the pull-up through a pbias mirror inside the oscillator,
+   giving 47 %. With 0.42/0.5 inner devices the stage gain was below 2 and the
+   ring decayed to a DC point at 0.62 V. The inner devices are now L = 1.5 um.
+   Note that the ring still has an unstable DC equilibrium, so a testbench
+   that starts from an operating point with en high must ramp the rail or
+   kick the ring.
+
+1.3 Regeneration crowbar
+   Plain stacked inverters after the low-swing core drew about 28 nA of
+   crowbar current on the slow ring edge. A starved first stage followed by a
+   thick-oxide stage cut it to under 1 nA.
+
+2. Drivers
+==========
+
+2.1 Delay stack switched every cycle
+   The break-before-make delay first had its stacked pfets gated by the phase,
+   which switched about 200 fF a phase and cost about 7 nA. The stack gates
+   are now on vss with a separate switch at the rail end.
+
+2.2 Burst started on p2
+   Setting the p2 enable latch from the delayed p1 kept it set through a
+   short drop of en at ss_cold, so the next burst led with p2. At ss_cold the
+   set input also raced the inverted clock and let a p2 glitch through ahead
+   of the first p1. The latch is now set from the undelayed p1 request gated
+   by the inverted clock, and every burst of the drv testbench starts on p1.
+
+2.3 Driver current over its budget (open)
+   The drivers draw 10.4 nA at tt against a 6 nA share of the overhead, about
+   4 nA of it in the RC release delay. The overhead row is still met (26 nA
+   against 40 nA). The gap is 0.64 us at ff_hot and 2.7 us at ss_cold, outside
+   the 1-2 us aim.
+
+3. Comparators, detector and limit
+==================================
+
+3.1 Simulator gmin skewed the dividers
+   The default gmin of ngspice (1e-12 S across every junction) was comparable
+   with the divider currents and moved VH to 1.65 V. Every testbench that
+   holds the detector or the limit sets gmin to 1e-15 S or lower.
+
+3.2 Detector capacitive path in the wrong ratio
+   The MIM path beside the rail divider was first sized in proportion to the
+   element count, so on a fast rail move the taps jumped the wrong way. Each
+   tap now has its own MIM divider in the inverse ratio, with trim capacitors
+   to the rail that cancel about 0.2 pF of gate, well and comparator load.
+
+3.3 Single-stage comparator too slow
+   The comparator's high-impedance node had to swing about 1 V and took about
+   2 ms on the slow threshold ramp, which put VH 65 mV high. A gain stage now
+   sits ahead of the Schmitt output.
+
+3.4 Comparator output glitch at power-up
+   The output followed the rail to about 0.7 V while the rail rose through
+   0.5-0.8 V, because the native devices conduct first. The pair polarity was
+   reversed, an output inverter added, and the gain pfet made high-threshold,
+   so the output stays under 70 mV during a rail ramp at every corner.
+
+3.5 Limit divider of high-voltage pfets carried femtoamps
+   With 37 pfet_g5v0d10v5 elements at 0.27 V each the stack carried a few
+   femtoamps, below the leakage of its own n-wells, so the tap would sag on
+   silicon. The elements are now low-threshold 1.8 V pfets, each in its own
+   well on its top node, so no device sees more than the element voltage.
+   An element length of 64 um keeps the stack under 1 nA at ff_hot with the
+   well leakage counted.
+
+3.6 Limit tap lagged the store
+   The well capacitance of each stack node gave the picoamp stack a lag of
+   many milliseconds, and a MIM tap divider alone did not cure it because the
+   lower elements pulled the tap toward the lagging stack. A feed network of
+   MIMs now supplies each stack node its share of the ramp current, and the
+   VLIM readings at 2.5 V/s and 25 V/s agree within 15 mV at every corner.
+
+3.7 VLIM high at ff_hot (open)
+   Well leakage is about 30 % of the stack current at ff_hot, which raises
+   VLIM to 9.76 V there. That meets the 9.0-10.0 V row but not the project's
+   9.5 V aim, which keeps the last pump node under 10.5 V.
+
+3.8 Detector release too slow on a rail step (open)
+   Each pump edge steps the 100 pF rail down by 0.3-0.4 V, and the detector
+   must release before the next edge, half a clock period later. It takes
+   about 30 us at tt and 130 us at ss_cold, so bursts carry two or three edges
+   and the rail falls to 1.08 V at tt in the startup testbench, below the
+   1.2 V floor.
+
+4. Pump
+=======
+
+4.1 Top node over its rating
+   With an 8/1 output diode and a 12 pF last capacitor the top stage node
+   reached 10.68 V at ff_hot with the store at 9.6 V and a 40 kHz clock, from
+   the transfer ripple plus the diode drop at 180 nA. A 40/0.5 output diode
+   and a 24 pF last pair bring it to 10.35 V.
+
+4.2 Well diodes of zero area
+   The pump's n-well diodes were first written with area in square metres,
+   but the kit sets ``.option scale=1u``, so they modelled nothing. They are now
+   in square micrometres and perimeter in micrometres.
+
+5. Testbenches
+==============
+
+5.1 Results lost across runs
+   Vectors made with ``let`` live in the plot of their own run, so values
+   taken in one transient vanished after ``alterparam`` and ``reset``. They are
+   kept in control variables (``set``) across runs.
+
+5.2 Stray and stale figures
+   A ``meas`` in a control block prints its result as ``name = value``, which
+   the sign-off reads as a figure, so intermediate measures are redirected. A
+   ``meas avg`` whose window runs past the end of the transient returns 0
+   rather than failing, so the decks check that each run reached its end.
+
+5.3 Whole-circuit runs ten times slower than needed
+   A 200 ns maximum time step cost about 10 s of CPU a clock cycle on the
+   whole circuit. With the step left to the simulator a cycle takes about
+   1 s, and the charge integrals of the efficiency testbench still close.
+
+5.4 Too many par() measures
+   The ratings testbench first measured every capacitor with ``par()``, and
+   ngspice stops after 99 such calls. The extremes are now taken with
+   ``vecmax`` and ``vecmin`` inside the control block.
+
+5.5 Clock period unreadable under the limit
+   The steady testbench read the clock period from its first run, but with
+   the store near VLIM the limit stopped the clock and too few edges came.
+   The first run now holds the store at 7 V through a resistor, which is
+   opened for the two settling runs.
+
+5.6 Steady starts disagreed by 228 mV
+   With a 10 pF store, one pump cycle moves the store about 0.27 V near VLIM,
+   and the limit reacts in one or two cycles, so the store cycles by about
+   0.5 V. An average over 20 clock periods caught part of a limit cycle, and
+   the two starts read 9.10 V and 9.33 V. Each run is now averaged over whole
+   limit cycles in its last third.
+
+5.7 Starting profile off by up to 1.2 V
+   A profile linear from rail to store started the inner pump nodes 0.3-1.2 V
+   away from their state with both phases low. The profile now starts stage
+   1 a diode drop below the rail and the last stage a drop above the store
+   less the coupled swing, which matches the pump testbench at tt.

@@ -1,0 +1,118 @@
+.. ===========================================================================
+.. design_review.rst  review findings on the plan and their tests
+.. ===========================================================================
+
+=====================================
+cedstore design review of the plan
+=====================================
+
+1. Method
+=========
+
+The plan was reviewed before any circuit was designed, by reviewers given only
+the requirements and the plan. They worked concrete cases through it by hand
+from the kit's model cards and reported only faults that they could show. A
+second reading of the plan by the same method added the cases S1 to S3. Each
+entry below gives the failing case, its severity, the fix carried into the
+design and the testbench or recorded run that covers it.
+
+2. Findings
+===========
+
+The table lists every finding. A testbench named in the last column is one of
+the decks in ``benches/``, run by ``signoff run`` at every corner unless the
+row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The pump ladder settles with a slowest constant of about 0.4 N^2/f,
+       and a 100 pF store adds more, so a short steady-state run reports its
+       own initial condition (a pump settling at 6.5 V, started at 9.5 V,
+       reads 9.2 V).
+     - blocks store_v, store_v_tt, model
+     - steady uses a 10 pF store, runs twice for three slowest constants from
+       profiles 0.5 V below and above the expected store, prints the lower
+       average and prints nothing when the two differ by more than 50 mV.
+     - steady at every corner
+   * - R2
+     - A zero-VGS starving device spreads the ring from about 4 kHz
+       (ss_cold) to 100 kHz (ff_hot), starving the pump at one end and
+       wasting switched charge at the other.
+     - blocks efficiency
+     - the ring is starved from a self-cascode reference (cedstore_bias); the
+       comparators keep zero-VGS tails.
+     - osc (freq_khz) at every corner; osc_start at rail ramps of 10 us and
+       10 ms
+   * - R3
+     - A picoamp store divider at ss_cold lags a moving store by about 15 ms,
+       so VLIM reads high on a fast ramp and a real store overshoots it.
+     - blocks vlim; breaks the MIM rating
+     - a MIM divider of the same ratio parallels the MOS stack; lim measures
+       VLIM at 2.5 V/s and 25 V/s and prints it only where the two agree
+       within 50 mV.
+     - lim at every corner and 30 mismatch samples; ratings
+   * - R4
+     - With VLIM up to 10.0 V the last top plate reaches 10.75-10.9 V and
+       each half of the store pair 5.0 V or more.
+     - breaks both ratings
+     - VLIM set to 9.25 V, a wider output diode and a larger last capacitor,
+       pair mid nodes joining two top plates, and the two rating rows.
+     - ratings at every corner
+   * - R5
+     - A leakage testbench of the whole circuit cannot stop the clock at
+       ff_hot, where the rail detector runs the pump.
+     - blocks leak
+     - leak holds cedstore_core with en low and clk parked, measures at the
+       pump's store terminal and counts phase edges, which must be zero.
+     - leak at ff_hot
+   * - R6
+     - One edge of an empty pump takes the 100 pF rail from 1.75 V to about
+       1.49 V; if a burst starts on the phase that does not lift the last
+       capacitor, the store does not rise in that burst.
+     - risks startup_rise
+     - every burst starts on p1, the phase of the last flying capacitor; the
+       comparators, oscillator and logic are shown to work from a 1.2 V rail.
+     - startup at every corner (edges, leading phase and store rise per
+       burst, rail minimum); drv (first_p1)
+   * - R7
+     - Comparator offset and tap mismatch, multiplied by 3.5, use the whole
+       lower margins of VH and VL before delay is counted.
+     - risks vh_mc, vl_mc
+     - input offset under 5 mV (3 sigma), tap mismatch under 2.5 mV sigma,
+       delay error under 10 mV at ss_cold.
+     - det with 30 mismatch samples at tt
+   * - R8
+     - An overhead testbench with test_en asserted on the whole circuit
+       switches the flying capacitors and reads at least 155 nA.
+     - blocks overhead as first planned
+     - overhead holds bias, osc, drv (wire loads only), det, lim and ctrl,
+       with no pump.
+     - overhead at tt
+   * - R9
+     - A 7 V store at 20 nA is not a steady state where the pump is strong,
+       so the efficiency depended on an unstated convention, and the plan's
+       sum left out the MIM bottom plates.
+     - risks efficiency
+     - eff holds the store at 7.00 V, integrates rail and store charge over
+       whole periods, measures the static current with the clock stopped and
+       applies bursts of duty 20 nA over the pump current.
+     - eff at every corner; tests/test_measure.py (efficiency arithmetic)
+   * - R10
+     - The CPU budget assumed 2 ms steady runs, where R1 and R9 need
+       hundreds of clock periods.
+     - risks the 30-minute CI aim
+     - testbench times budgeted from a probe of the pump chain.
+     - wall time printed by .ci/run
+   * - S1
+     - PLACEHOLDER
+     - PLACEHOLDER
+     - PLACEHOLDER
+     - PLACEHOLDER
