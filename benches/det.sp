@@ -74,12 +74,12 @@ let th_rise_fast = -1
 let th_fall_fast = -1
 let t_fall_fast = -1
 let t_rise_fast = -1
-meas tran th_rise      find v(supply) when v(rail_hi)=0.7 rise=1 td=1.5m
-meas tran th_fall      find v(supply) when v(rail_hi)=0.7 fall=1 td=12m
-meas tran th_rise_fast find v(supply) when v(rail_hi)=0.7 rise=1 td=22.5m
-meas tran th_fall_fast find v(supply) when v(rail_hi)=0.7 fall=1 td=23.5m
-meas tran t_fall_fast  when v(rail_hi)=0.7 fall=1 td=23.5m
-meas tran t_rise_fast  when v(rail_hi)=0.7 rise=1 td=22.5m
+meas tran th_rise      find v(supply) when v(rail_hi)=0.7 rise=1 td=1.5m > /dev/null
+meas tran th_fall      find v(supply) when v(rail_hi)=0.7 fall=1 td=12m > /dev/null
+meas tran th_rise_fast find v(supply) when v(rail_hi)=0.7 rise=1 td=22.5m > /dev/null
+meas tran th_fall_fast find v(supply) when v(rail_hi)=0.7 fall=1 td=23.5m > /dev/null
+meas tran t_fall_fast  when v(rail_hi)=0.7 fall=1 td=23.5m > /dev/null
+meas tran t_rise_fast  when v(rail_hi)=0.7 rise=1 td=22.5m > /dev/null
 
 let valid = 1
 if th_rise < 0 or th_fall < 0 or th_rise_fast < 0 or th_fall_fast < 0 or t_fall_fast < 0
@@ -89,7 +89,7 @@ end
 * delay from the rail crossing the slow-ramp VL to rail_hi falling
 let t_cross = -1
 if valid = 1
-  meas tran t_cross when v(supply)=$&th_fall fall=1 td=23.5m
+  meas tran t_cross when v(supply)=$&th_fall fall=1 td=23.5m > /dev/null
   if t_cross < 0
     let valid = 0
   end
@@ -123,8 +123,8 @@ end
 * be high before the step and fall before the rail rises again.
 let hi_before = -1
 let t_release = -1
-meas tran hi_before find v(rail_hi) at=26.199m
-meas tran t_release when v(rail_hi)=0.725 fall=1 td=26.2m
+meas tran hi_before find v(rail_hi) at=26.199m > /dev/null
+meas tran t_release when v(rail_hi)=0.725 fall=1 td=26.2m > /dev/null
 if hi_before > 0.88 and t_release > 26.2e-3 and t_release < 26.5e-3
   let release_us = (t_release - 26.2e-3)*1e6
   print release_us
@@ -134,8 +134,8 @@ end
 
 let hi_before = -1
 let t_release = -1
-meas tran hi_before find v(rail_hi) at=28.199m
-meas tran t_release when v(rail_hi)=0.7 fall=1 td=28.2m
+meas tran hi_before find v(rail_hi) at=28.199m > /dev/null
+meas tran t_release when v(rail_hi)=0.7 fall=1 td=28.2m > /dev/null
 if hi_before > 0.88 and t_release > 28.2e-3 and t_release < 28.5e-3
   let release_deep_us = (t_release - 28.2e-3)*1e6
   print release_deep_us

@@ -42,21 +42,21 @@ save v(store) v(full) i(vstore)
 * full judged at 0.7 V so every corner's rail reaches it
 tran 200u 385m
 let trip = -1
-meas tran trip find v(store) when v(full)=0.7 rise=1
+meas tran trip find v(store) when v(full)=0.7 rise=1 > /dev/null
 set trip_slow = "$&trip"
 
 alterparam rate=25
 reset
 tran 20u 40m
 let trip = -1
-meas tran trip find v(store) when v(full)=0.7 rise=1
+meas tran trip find v(store) when v(full)=0.7 rise=1 > /dev/null
 set trip_fast = "$&trip"
 
 alterparam vstart=10 vstop=10.001 rate=1
 reset
 tran 200u 20m
 let istore = 1
-meas tran istore avg i(vstore) from=10m to=20m
+meas tran istore avg i(vstore) from=10m to=20m > /dev/null
 
 let slow = $trip_slow
 let fast = $trip_fast

@@ -12,6 +12,10 @@ cedstore ratings: device voltages while the limit holds a 100 pF store
 .param vst = 9.0
 .param vrl = {vdd}
 
+* vref_level raises the trip for the raised-limit rows (0.5135 V puts a
+* 9.25 V limit at 9.5 V, the highest the ratings allow)
+.param vref_level = 0.5
+
 vsupply  supply  0       pwl(0 0 50u {vdd})
 vsin     supply  feed    0
 rfeed    feed    rail    10
@@ -22,7 +26,7 @@ xcstore1 smid    store   sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 xcstore2 smid    0       sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 iload    store   0       4n
 
-vref_src vref_in 0       0.5
+vref_src vref_in 0       {vref_level}
 rref     vref_in vref    1meg
 vtest    test_in 0       pwl(0 0 1u {vdd})
 rtest    test_in test_en 10k

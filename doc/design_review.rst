@@ -112,7 +112,37 @@ row says otherwise.
      - testbench times budgeted from a probe of the pump chain.
      - wall time printed by .ci/run
    * - S1
-     - PLACEHOLDER
-     - PLACEHOLDER
-     - PLACEHOLDER
-     - PLACEHOLDER
+     - The store-limit divider of 37 pfet_g5v0d10v5 elements at 0.25 V each
+       carries femtoamps, as much as the simulator's gmin across each
+       junction and less than its own n-well leakage, so the simulated ratio
+       looks ideal while on silicon the tap sags and full asserts late.
+     - breaks the drain rating
+     - the elements are low-threshold 1.8 V pfets (eight 0.42/8 devices in
+       series each), every one in its own well on its top node, with the
+       kit's n-well diode inside the cell; gmin is 1e-16 S in lim and 1e-15 S
+       in every testbench that holds det or lim.
+     - lim at every corner and 30 mismatch samples; project rows vlim_rated
+       and vlim_rated_mc
+   * - S2
+     - The rail moves far faster than the 20 mV/ms threshold ramp: each pump
+       edge steps the 100 pF rail down by 0.3-0.47 V, and a detector release
+       of 30-130 us lets two or three edges through, taking the rail below the
+       1.2 V at which the blocks are shown to work.
+     - blocks startup_bursts, startup_rise
+     - the comparator gets a tail kick and an armed pull-down driven by the
+       rail step itself; det prints the thresholds on fast ramps and the
+       release time after a step; startup prints no burst figures when the
+       rail falls below 1.2 V, and a project row holds the rail minimum.
+     - det (vh_fast, vl_fast, delay_fall_us, release_us); startup; project
+       row rail_floor
+   * - S3
+     - A mismatched part with VLIM near 10.0 V passes vlim_mc and the nominal
+       ratings runs while its last pump node reaches about 10.65 V, and the
+       ss_cold ratings run at a 1.40 V rail never tests the limit against a
+       fast-rising store.
+     - breaks the drain rating
+     - project rows hold VLIM at 9.5 V at most over corners and 30 mismatch
+       samples, and ratings runs again with the trip raised to 9.5 V (vref
+       0.5135 V) at a 1.85 V rail at every corner.
+     - project rows vlim_rated, vlim_rated_mc, peak_node_raised,
+       peak_cap_raised

@@ -13,15 +13,14 @@ xtail1 tail   vss    vss   vss  sky130_fd_pr__nfet_05v0_nvt w=1    l=4 ad=0.29 a
 xtail2 tail   vss    vss   vss  sky130_fd_pr__nfet_05v0_nvt w=1    l=4 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * Rail-step kick. A falling rail pulls the kick node below vss through the
-* capacitor, and the wide low-threshold device then draws a burst of tail
-* current, about 0.1 pC for a 0.3 V step whatever the corner. The native diode
-* pins the node at vss between steps and leaks the burst away only slowly.
-* The burst favours a low output, because the pair side that holds x at the
-* bottom is starved, so a step ending a few millivolts of tap above the
-* threshold can also bring the output low.
-xkick  tail   vss    kick  vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+* capacitor, and the wide low-threshold device then adds a burst of tail
+* current (about 0.25 pC for a 0.3 V step at every corner) that decays over
+* tens of microseconds. The native diode pins the node at vss between steps,
+* and the reset holds it there while the output is low.
+xkick  tail   vss    kick  vss  sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xkrst  kick   kick   vss   vss  sky130_fd_pr__nfet_05v0_nvt w=1    l=4 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xck    kick   rail   sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xkoff  kick   flip   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
+xck    kick   rail   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * pair of two devices a side, 28 um2 for a 3-sigma offset under 5 mV, low
 * threshold for tail headroom at a 0.5 V input
@@ -34,28 +33,51 @@ xinn2  mirror inn    tail  vss  sky130_fd_pr__nfet_01v8_lvt w=7    l=2 ad=2.03 a
 xload  mirror mirror rail  rail sky130_fd_pr__pfet_01v8     w=5    l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xout   x      mirror rail  rail sky130_fd_pr__pfet_01v8     w=5    l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
+* Native follower from the reference holds x near 0.4 V while the output is
+* high. Without it x sinks onto the tail, the starved inp side passes almost
+* none of a kick, and a rail step ending 70 mV above the threshold still
+* brings the output low.
+xclamp rail   inn    x     vss  sky130_fd_pr__nfet_05v0_nvt w=1    l=4 ad=0.29 as=0.29 pd=2.58  ps=2.58
+
 * ----------------------------------------------------------------------------
 * Gain stage
 * ----------------------------------------------------------------------------
 
 * High threshold keeps y low while the rail is too low for the input stage.
-* The small gate keeps the node x fast. The sink of one tail unit sets the
-* falling edge of y, which dominates the delay on a falling rail.
+* The small gate keeps the node x fast. The sink of one tail unit holds y low
+* at a low rail and sets the falling edge of y on a slow rail.
 xgain  y      x      rail  rail sky130_fd_pr__pfet_01v8_hvt w=1    l=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 xsink  y      vss    vss   vss  sky130_fd_pr__nfet_05v0_nvt w=1    l=4 ad=0.29 as=0.29 pd=2.58  ps=2.58
+
+* Kicked pull-down of y, armed only while the output is high. A rail step
+* drives the drain node below vss, and the pull then supplies the falling
+* edge of y that the half-nanoamp sink would take tens of microseconds to
+* give. The 2.6 pF keeps it near 5 nA ten microseconds after the step at
+* ss_cold. Both kick nodes are held at vss while the output is low, because
+* rail sag during a slow rising edge of y would otherwise charge them and pull
+* y straight back down as the output rises, and each such toggle of the
+* detector's tap switch draws charge off its upper tap.
+xarm   y      out    arm   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xdrop  arm    vss    drain vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xdrst  drain  drain  vss   vss  sky130_fd_pr__nfet_05v0_nvt w=1    l=4 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xdoff  drain  flip   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
+xcd    drain  rail   sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 
 * ----------------------------------------------------------------------------
 * Regenerative output
 * ----------------------------------------------------------------------------
 
-* long-channel Schmitt inverter
-xsp1   upper y     rail  rail  sky130_fd_pr__pfet_01v8     w=0.42 l=2 ad=0.12 as=0.12 pd=1.42  ps=1.42
-xsp2   flip  y     upper rail  sky130_fd_pr__pfet_01v8     w=0.42 l=2 ad=0.12 as=0.12 pd=1.42  ps=1.42
-xsn2   flip  y     lower vss   sky130_fd_pr__nfet_01v8     w=0.42 l=2 ad=0.12 as=0.12 pd=1.42  ps=1.42
-xsn1   lower y     vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=2 ad=0.12 as=0.12 pd=1.42  ps=1.42
+* Schmitt inverter. Long nfets limit the current it draws while y crosses
+* mid-rail, and the short pfets raise its falling threshold, so y has less to
+* fall after a step.
+xsp1   upper y     rail  rail  sky130_fd_pr__pfet_01v8     w=0.42 l=1 ad=0.12 as=0.12 pd=1.42  ps=1.42
+xsp2   flip  y     upper rail  sky130_fd_pr__pfet_01v8     w=0.42 l=1 ad=0.12 as=0.12 pd=1.42  ps=1.42
+xsn2   flip  y     lower vss   sky130_fd_pr__nfet_01v8     w=0.42 l=4 ad=0.12 as=0.12 pd=1.42  ps=1.42
+xsn1   lower y     vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=4 ad=0.12 as=0.12 pd=1.42  ps=1.42
 
-* feedback devices set the hysteresis of the output stage
-xfp    vss   flip  upper rail  sky130_fd_pr__pfet_01v8     w=0.42 l=1 ad=0.12 as=0.12 pd=1.42  ps=1.42
+* feedback devices set the hysteresis of the output stage, the long pfet
+* keeps the falling threshold of y high
+xfp    vss   flip  upper rail  sky130_fd_pr__pfet_01v8     w=0.42 l=4 ad=0.12 as=0.12 pd=1.42  ps=1.42
 xfn    rail  flip  lower vss   sky130_fd_pr__nfet_01v8     w=0.42 l=1 ad=0.12 as=0.12 pd=1.42  ps=1.42
 
 * Output inverter. Below about 0.7 V of rail the native sink holds y low, so
@@ -74,5 +96,10 @@ cw3    tail   vss  2f   $ wire load
 cw4    flip   vss  2f   $ wire load
 cw6    out    vss  3f   $ wire load
 cw7    kick   vss  2f   $ wire load
+cw8    drain  vss  2f   $ wire load
+cw9    arm    vss  1f   $ wire load
+
+* MIM bottom plates face the rail, 1700 um2 at 0.12 fF/um2
+cw10   rail   vss  204f $ wire load
 
 .ends cedstore_cmp

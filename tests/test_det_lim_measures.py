@@ -1,0 +1,180 @@
+#!/usr/bin/env python3
+# ============================================================================
+# test_det_lim_measures.py  checks of the det and lim bench arithmetic
+# ============================================================================
+"""The .control blocks of benches/det.sp and benches/lim.sp are run with the
+detector or limit replaced by sources of known behaviour. Each case keeps the
+bench's own ramps and measures."""
+
+import os
+import re
+import subprocess
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+VDD = 1.6
+
+
+def run_deck(bench, cells, sources, params=None):
+    """Run a bench with its cells and includes replaced; return its figures."""
+    with open(os.path.join(ROOT, "benches", bench)) as source:
+        lines = source.read().splitlines()
+    kept = []
+    for line in lines:
+        words = line.split()
+        if words and (words[0].lower() in cells or words[0].lower() == ".include"):
+            continue
+        kept.append(line)
+    title, body = kept[0], kept[1:]
+    header = [f".param {k}={v}" for k, v in (params or {}).items()]
+    deck = "\n".join([title] + header + sources + body) + "\n"
+    with tempfile.TemporaryDirectory() as work:
+        path = os.path.join(work, "case.sp")
+        with open(path, "w") as handle:
+            handle.write(deck)
+        result = subprocess.run(["ngspice", "-b", path], cwd=work,
+                                capture_output=True, text=True, timeout=600)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def pwl(name, node, points):
+    body = " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
+    return f"{name} {node} 0 pwl({body})"
+
+
+def pulses(edges, edge=100e-9):
+    """A 0 to VDD waveform that toggles at each listed time, low at first."""
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for t in edges:
+        points.append((t, level))
+        level = VDD - level
+        points.append((t + edge, level))
+    return points
+
+
+# ----------------------------------------------------------------------------
+# Detector
+# ----------------------------------------------------------------------------
+
+# Times at which the bench's own rail crosses round values
+RISE_SLOW = 7.0e-3       # 1.76 V on the 20 mV/ms rise
+FALL_SLOW = 17.0e-3      # 1.50 V on the 20 mV/ms fall
+RISE_FAST = 22.675e-3    # 1.80 V on the 2 V/ms rise
+CROSS_FAST = 23.54e-3    # 1.50 V on the 10 V/ms fall
+FALL_FAST = 23.545e-3    # 1.45 V on the 10 V/ms fall
+REARM = 24.3e-3          # rail above VH before the first step
+STEP = 26.2e-3           # step to 1.45 V
+REARM_DEEP = 26.8e-3     # rail above VH before the second step
+STEP_DEEP = 28.2e-3      # step to 1.40 V
+
+
+class DetBench(unittest.TestCase):
+    cells = ("xdet", "xload")
+
+    def case(self, edges):
+        return run_deck("det.sp", self.cells, [pwl("vthi", "rail_hi", pulses(edges))])
+
+    def normal(self, release=12e-6, deep=3e-6):
+        return [RISE_SLOW, FALL_SLOW, RISE_FAST, FALL_FAST,
+                REARM, STEP + release, REARM_DEEP, STEP_DEEP + deep]
+
+    def test_known_answer(self):
+        figures = self.case(self.normal())
+        self.assertAlmostEqual(figures["vh"], 1.76, delta=0.002)
+        self.assertAlmostEqual(figures["vl"], 1.50, delta=0.002)
+        self.assertAlmostEqual(figures["hyst_mv"], 260.0, delta=3.0)
+        self.assertAlmostEqual(figures["vh_fast"], 1.80, delta=0.002)
+        self.assertAlmostEqual(figures["vl_fast"], 1.45, delta=0.002)
+        self.assertAlmostEqual(figures["delay_fall_us"], (FALL_FAST - CROSS_FAST) * 1e6, delta=0.2)
+        self.assertAlmostEqual(figures["release_us"], 12.0, delta=0.2)
+        self.assertAlmostEqual(figures["release_deep_us"], 3.0, delta=0.2)
+
+    def test_release_scale(self):
+        figures = self.case(self.normal(release=40e-6, deep=25e-6))
+        self.assertAlmostEqual(figures["release_us"], 40.0, delta=0.3)
+        self.assertAlmostEqual(figures["release_deep_us"], 25.0, delta=0.3)
+
+    def test_low_before_step(self):
+        # rail_hi falls 0.1 ms before the step, so no release is judged
+        edges = self.normal()
+        edges[5] = STEP - 0.1e-3
+        figures = self.case(edges)
+        self.assertNotIn("release_us", figures)
+        self.assertIn("release_deep_us", figures)
+
+    def test_release_after_hold(self):
+        figures = self.case(self.normal(deep=0.32e-3))
+        self.assertNotIn("release_deep_us", figures)
+        self.assertIn("release_us", figures)
+
+    def test_no_slow_fall(self):
+        # rail_hi rises once and stays high, so the thresholds are not printed
+        figures = self.case([RISE_SLOW])
+        for name in ("vh", "vl", "hyst_mv", "delay_fall_us", "vh_fast", "vl_fast"):
+            self.assertNotIn(name, figures)
+
+    def test_late_fast_rise(self):
+        # the rise after the 2 V/ms section ended gives no fast threshold
+        edges = self.normal()
+        edges[2] = 22.9e-3
+        figures = self.case(edges)
+        self.assertNotIn("vh_fast", figures)
+        self.assertIn("vl_fast", figures)
+
+
+# ----------------------------------------------------------------------------
+# Limit
+# ----------------------------------------------------------------------------
+
+def full_source(limit=9.3, lag=0.0, inverted=False):
+    """full as a steep function of the store, optionally lagging by an RC."""
+    sign = -1 if inverted else 1
+    node = "store"
+    lines = []
+    if lag > 0:
+        lines = ["elag lagin 0 store 0 1", "rlag lagin lagged 1meg", f"clag lagged 0 {lag / 1e6:g}"]
+        node = "lagged"
+    exponent = f"{-sign}*(v({node})-{limit})*500"
+    lines.append(f"bfull full 0 v = {VDD}/(1+exp(max(-200,min(200,{exponent}))))")
+    return lines
+
+
+class LimBench(unittest.TestCase):
+    cells = ("xlim", "xload")
+    params = {"vdd": VDD}
+
+    def case(self, extra, **kwargs):
+        return run_deck("lim.sp", self.cells, full_source(**kwargs) + extra, self.params)
+
+    def test_known_answer(self):
+        figures = self.case(["rdiv store 0 20g"])
+        self.assertAlmostEqual(figures["vlim"], 9.3, delta=0.002)
+        self.assertAlmostEqual(figures["idiv_na"], 0.5, delta=0.01)
+
+    def test_current_into_store(self):
+        figures = self.case(["idiv 0 store dc 0.3n"])
+        self.assertAlmostEqual(figures["idiv_na"], -0.3, delta=0.01)
+
+    def test_ramps_disagree(self):
+        # a 4 ms lag puts the fast-ramp trip 90 mV above the slow one
+        figures = self.case([], lag=4e-3)
+        self.assertNotIn("vlim", figures)
+
+    def test_falling_full(self):
+        figures = self.case([], inverted=True)
+        self.assertNotIn("vlim", figures)
+
+    def test_no_trip(self):
+        figures = self.case([], limit=12.0)
+        self.assertNotIn("vlim", figures)
+
+
+if __name__ == "__main__":
+    unittest.main()
