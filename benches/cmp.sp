@@ -25,15 +25,17 @@ xload  out 0 0 0 rail rail norout sky130_fd_sc_hd__nor2_1
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(out) i(vrail)
+save v(insrc) v(inp) v(inn) v(out) i(vrail)
 tran 2u 12m
 
 * tail current while idle, input 10 mV below the reference
 meas tran irail avg i(vrail) from=1m to=2m
 
-* trip points on the slow ramp
-meas tran vup   find v(inp) when v(out)=0.8 rise=1
-meas tran vdown find v(inp) when v(out)=0.8 fall=1
+* Trip points on the slow ramp, read at the source side of rin because the
+* regenerative capacitor kicks x at each edge and the input pair couples that
+* kick onto inp by up to 10 mV.
+meas tran vup   find v(insrc) when v(out)=0.8 rise=1
+meas tran vdown find v(insrc) when v(out)=0.8 fall=1
 meas tran tup   when v(out)=0.8 rise=2
 
 let ok = 1

@@ -16,9 +16,12 @@ cedstore_det thresholds on slow and fast rail ramps
 * Slow sections run at 20 mV/ms from 50 mV outside each threshold window and
 * the rail moves fast only between them. The fast section rises at 2 V/ms
 * through VH and falls at 10 V/ms through VL to 1.2 V, as in a burst. The
-* last two sections set rail_hi above VH, settle 1 ms at 1.76 V and step the
+* next two sections set rail_hi above VH, settle 1 ms at 1.76 V and step the
 * rail in 100 ns to 1.45 V and then to 1.40 V, as a phase edge of the pump
-* drivers does.
+* drivers does. After them the rail rises at 20 mV/ms through VH to 1.85 V,
+* sags to 1.73 V as under a burst, steps in 100 ns to 1.30 V, holds 40 us and
+* recovers at 3 V/ms, as from the harvester, to 1.61 V, where rail_hi must
+* stay low.
 vrail  supply 0 pwl(
 +  0       1.40
 +  1m      1.40
@@ -43,7 +46,15 @@ vrail  supply 0 pwl(
 +  27.2m   1.76
 +  28.2m   1.76
 +  28.2001m 1.40
-+  28.5m   1.40 )
++  28.5m   1.40
++  29m     1.70
++  36.5m   1.85
++  37m     1.73
++  37.5m   1.73
++  37.5001m 1.30
++  37.54m  1.30
++  37.6433m 1.61
++  38m     1.61 )
 rrail  supply rail 10k
 
 * ----------------------------------------------------------------------------
@@ -63,7 +74,7 @@ xload  rail_hi 0 0 0 rail rail runlogic sky130_fd_sc_hd__nor2_1
 .control
 set num_threads=1
 save v(supply) v(rail_hi)
-tran 2u 28.5m
+tran 2u 38m
 
 * Edges of rail_hi are judged at 0.7 V so every corner's rail can reach it.
 * The rail is read at the source side of rrail because the switching current
@@ -141,6 +152,28 @@ if hi_before > 0.88 and t_release > 28.2e-3 and t_release < 28.5e-3
   print release_deep_us
 else
   echo "no release after the step to 1.40 V"
+end
+
+* Rebounds after the last step, counted as rising edges of rail_hi on the
+* saved points while the rail stays below VH. rail_hi must be high before the
+* step and fall after it. Counting on the vectors, not by meas, leaves no
+* failed measure when there is no edge.
+let hi_before = -1
+meas tran hi_before find v(rail_hi) at=37.499m > /dev/null
+let high = v(rail_hi) gt 0.73
+let after = time gt 37.5e-3
+let points = length(high)
+let last = points - 1
+let before_last = points - 2
+let rises = (high[1,$&last] gt high[0,$&before_last]) * after[1,$&last]
+let falls = (high[0,$&before_last] gt high[1,$&last]) * after[1,$&last]
+let rise_count = floor(mean(rises)*length(rises) + 0.5)
+let fall_count = floor(mean(falls)*length(falls) + 0.5)
+if hi_before > 0.88 and fall_count > 0
+  let rebounds = rise_count
+  print rebounds
+else
+  echo "no release after the step to 1.30 V"
 end
 .endc
 .end

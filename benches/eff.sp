@@ -44,15 +44,17 @@ vmid     mid     0       {vdd/2}
 set num_threads=1
 save v(xdut.clk) v(mid) i(vsin) i(vsout)
 
-* clock frequency from a short first run
-tran 1u 2m
-meas tran m_t1 when v(xdut.clk)=v(mid) rise=8
-meas tran m_t2 when v(xdut.clk)=v(mid) rise=18
+* clock period from a short first run, read after the rail ramp because the
+* ring runs faster on a lower rail
+tran 1u 2.5m
+meas tran m_t1 when v(xdut.clk)=v(mid) rise=1 td=1.2m > /dev/null
+meas tran m_t2 when v(xdut.clk)=v(mid) rise=11 td=1.2m > /dev/null
 let period = (m_t2 - m_t1) / 10
 
-* five ladder constants with both ends held, then twenty whole periods
-let settle = 5 * pump_stages * pump_stages * period / 9.8696
-let tcut = settle + 22 * period
+* the rail ramp, five ladder constants with both ends held, then twenty
+* whole periods
+let settle = 1e-3 + 5 * pump_stages * pump_stages * period / 9.8696
+let tcut = settle + 25 * period
 let tend = tcut + 1.5e-3
 let ts0 = tcut + 0.5e-3
 set settle_value = "$&settle"
@@ -63,11 +65,11 @@ alterparam toff = $tcut_value
 reset
 tran 1u $tend_value
 
-meas tran m_ta when v(xdut.clk)=v(mid) rise=1 td=$settle_value
-meas tran m_tb when v(xdut.clk)=v(mid) rise=21 td=$settle_value
-meas tran m_qin integ i(vsin) from=m_ta to=m_tb
-meas tran m_qout integ i(vsout) from=m_ta to=m_tb
-meas tran m_istatic avg i(vsin) from=$ts0_value to=$tend_value
+meas tran m_ta when v(xdut.clk)=v(mid) rise=1 td=$settle_value > /dev/null
+meas tran m_tb when v(xdut.clk)=v(mid) rise=21 td=$settle_value > /dev/null
+meas tran m_qin integ i(vsin) from=m_ta to=m_tb > /dev/null
+meas tran m_qout integ i(vsout) from=m_ta to=m_tb > /dev/null
+meas tran m_istatic avg i(vsin) from=$ts0_value to=$tend_value > /dev/null
 
 let qin_pc = 1e12 * m_qin
 let qout_pc = 1e12 * m_qout

@@ -10,9 +10,11 @@ cedstore overhead: rail current of clock, unloaded drivers, comparators and logi
 * Supplies and inputs
 * ----------------------------------------------------------------------------
 
-* The current is sensed between the rail capacitor and the blocks, because
-* the time-step error of a 100 pF capacitor swamps nanoamps.
-vsupply  supply  0      pwl(0 0 100u {vdd})
+* The rail is at its full value from the operating point, so the picoamp
+* dividers and their MIM paths start settled, and test_en starts the clock
+* afterwards. The current is sensed between the rail capacitor and the
+* blocks, because the time-step error of a 100 pF capacitor swamps nanoamps.
+vsupply  supply  0      {vdd}
 rfeed    supply  bulk   1k
 xcrail   bulk    0      sky130_fd_pr__cap_mim_m3_1 w=223 l=223
 vsense   bulk    rail   0
@@ -49,10 +51,10 @@ save v(clk) v(mid) i(vsense)
 tran 1u 3.5m
 
 * twenty whole clock periods after 1 ms of settling
-meas tran m_tstart when v(clk)=v(mid) rise=1 td=1m
-meas tran m_tstop  when v(clk)=v(mid) rise=21 td=1m
+meas tran m_tstart when v(clk)=v(mid) rise=1 td=1m > /dev/null
+meas tran m_tstop  when v(clk)=v(mid) rise=21 td=1m > /dev/null
 if m_tstop > m_tstart
-  meas tran m_iavg avg i(vsense) from=m_tstart to=m_tstop
+  meas tran m_iavg avg i(vsense) from=m_tstart to=m_tstop > /dev/null
   let irail = 1e9 * m_iavg
   let freq = 20 / (m_tstop - m_tstart) / 1e3
   echo "irail_na = $&irail"

@@ -11,10 +11,11 @@ cedstore startup: from empty on the harvester rail, test_en low
 
 iharvest 0      rail   300n
 rshunt   rail   0      20meg
-dlimit   rail   clamp  dclamp
-vclamp   clamp  0      1.9
 xcrail   rail   0      sky130_fd_pr__cap_mim_m3_1 w=223 l=223
-.model dclamp d(is=1e-14 n=0.2)
+
+* limiter as an exponential sink, 1 uA at 1.9 V and 5 mV a factor of e; a
+* sharp diode model would carry its saturation current's temperature law
+blimit   rail   0      i = 1u * exp(min(v(rail) - 1.9, 0.2) / 5m)
 
 * ----------------------------------------------------------------------------
 * Reference, test pin and store

@@ -53,11 +53,14 @@ still open are marked so and stand in ``signoff/pending``.
    of the first p1. The latch is now set from the undelayed p1 request gated
    by the inverted clock, and every burst of the drv testbench starts on p1.
 
-2.3 Driver current over its budget (open)
-   The drivers draw 10.4 nA at tt against a 6 nA share of the overhead, about
-   4 nA of it in the RC release delay. The overhead row is still met (26 nA
-   against 40 nA). The gap is 0.64 us at ff_hot and 2.7 us at ss_cold, outside
-   the 1-2 us aim.
+2.3 Driver current depends on how the rail came up (open)
+   The drivers drew 10.4 nA at tt, on a supply of their own in a copy of the
+   drv testbench, whose rail ramps up, against a 6 nA share of the overhead, about 4 nA of it in the RC release
+   delay. In the overhead testbench, which starts from the operating point at
+   full rail, they draw 2.8 nA. The slow nodes of the release delay are the
+   likely cause and have not been traced. The overhead row is met either way.
+   The break-before-make gap is 0.64 us at ff_hot and 2.7 us at ss_cold,
+   outside the 1-2 us aim.
 
 3. Comparators, detector and limit
 ==================================
@@ -99,17 +102,42 @@ still open are marked so and stand in ``signoff/pending``.
    MIMs now supplies each stack node its share of the ramp current, and the
    VLIM readings at 2.5 V/s and 25 V/s agree within 15 mV at every corner.
 
-3.7 VLIM high at ff_hot (open)
-   Well leakage is about 30 % of the stack current at ff_hot, which raises
-   VLIM to 9.76 V there. That meets the 9.0-10.0 V row but not the project's
-   9.5 V aim, which keeps the last pump node under 10.5 V.
+3.7 VLIM high at ff_hot
+   With the limit wells modelled by the kit's deep n-well diode, their leakage
+   was about 30 % of the stack current at ff_hot and raised VLIM to 9.76 V,
+   over the 9.5 V that keeps the last pump node under its rating. The kit's
+   n-well diode, now inside the cell, leaks far less, and VLIM at ff_hot is
+   9.25 V.
 
-3.8 Detector release too slow on a rail step (open)
-   Each pump edge steps the 100 pF rail down by 0.3-0.4 V, and the detector
-   must release before the next edge, half a clock period later. It takes
-   about 30 us at tt and 130 us at ss_cold, so bursts carry two or three edges
-   and the rail falls to 1.08 V at tt in the startup testbench, below the
-   1.2 V floor.
+3.8 Detector release too slow on a rail step
+   Each pump edge steps the 100 pF rail down by 0.3-0.47 V, and the detector
+   must release before the next edge, half a clock period later. The first
+   comparator took about 30 us at tt and 130 us at ss_cold, so bursts carried
+   two or three edges and the rail fell to 1.08 V at tt in the startup
+   testbench. The comparator now has a tail kick, a MIM from the rail that
+   drives a burst of tail current when the rail steps down, and a pull-down on
+   the gain node fed the same way and armed only while the output is high.
+   The release after a step to 1.45 V takes 5 us at tt, 13 us at ss_cold and
+   2 us at ff_hot.
+
+3.9 Kick path biased toward release
+   With the x node resting on the tail, the kick starved the inp side, and
+   steps ending 40-70 mV above VL released too. A native clamp now holds x
+   while the output is high. A pull-down on the gain node gated by x overlapped
+   the gain pfet on a slow rise, left the gain node at mid-rail with about
+   5 uA through the Schmitt, and moved VH to 1.825 V. Arming the pull-down by
+   the output fixed both that and the same fault of an unarmed coupled sink.
+   Without resets while the output is low, rail sag during a slow set charged
+   the kick nodes and the output toggled as it rose, so VL wandered by up to
+   90 mV with trivial netlist changes. Reset devices gated by the Schmitt's
+   inner node fixed it.
+
+3.10 Detector asserted by a fast power-up at ss_cold
+   A rail ramped from 0 to 1.6 V in 50 us left rail_hi asserted at ss_cold,
+   although the rail never reached VH, so the static current of the efficiency
+   testbench included a running pump (1.45 uA). The efficiency testbench now
+   ramps the rail in 1 ms, as a harvester does. The fast power-up case is not
+   mended in the detector.
 
 4. Pump
 =======
@@ -120,7 +148,16 @@ still open are marked so and stand in ``signoff/pending``.
    the transfer ripple plus the diode drop at 180 nA. A 40/0.5 output diode
    and a 24 pF last pair bring it to 10.35 V.
 
-4.2 Well diodes of zero area
+4.2 Halved flying capacitors (reverted)
+   Halving every flying capacitor (4 pF, pairs of 8 pF) halves the charge of
+   each edge, and so the rail step, and raised the efficiency at tt from
+   16.5 % to 19.6 % with 37.6 nA still delivered at 7 V at ss_cold. The
+   startup testbench from an empty store then stopped at tt with a time step
+   too small at the well of stage 18, with and without a 2 fF strap load on
+   the wells and with gear integration. The flying capacitors are back at
+   8 pF, with which every testbench runs.
+
+4.3 Well diodes of zero area
    The pump's n-well diodes were first written with area in square metres,
    but the kit sets ``.option scale=1u``, so they modelled nothing. They are now
    in square micrometres and perimeter in micrometres.
@@ -162,7 +199,21 @@ still open are marked so and stand in ``signoff/pending``.
    the two starts read 9.10 V and 9.33 V. Each run is now averaged over whole
    limit cycles in its last third.
 
-5.7 Starting profile off by up to 1.2 V
+5.7 Rail current swamped by the rail capacitor
+   The rail current was first sensed between the supply and the 100 pF rail
+   capacitor. The time-step error of that capacitor moved the average by tens
+   of nanoamps from run to run, and once gave a negative overhead. The sense
+   source now sits between the rail capacitor and the blocks, and the
+   overhead testbench starts from the operating point at full rail, so that
+   the picoamp dividers and their MIM paths start settled.
+
+5.8 Clock period read during the rail ramp
+   The efficiency testbench read the clock period while the rail was still
+   ramping, and the ring runs faster on a lower rail, so the measuring window
+   was too short and its last edge was not found. The period is now read
+   after the ramp.
+
+5.9 Starting profile off by up to 1.2 V
    A profile linear from rail to store started the inner pump nodes 0.3-1.2 V
    away from their state with both phases low. The profile now starts stage
    1 a diode drop below the rail and the last stage a drop above the store

@@ -13,9 +13,9 @@ PAIR_FROM = 9            # first stage whose capacitor could see more than 5 V
 DIODE_W, DIODE_L = 4, 1
 OUT_W, OUT_L = 40, 0.5
 SWITCH_W, SWITCH_L = 1, 1
-SINGLE_SIDE = 45         # 4 pF
-PAIR_SIDE = 63           # 8 pF each, 4 pF in series
-LAST_SIDE = 110          # 12 pF each, 6 pF in series
+SINGLE_SIDE = 63         # 8 pF
+PAIR_SIDE = 89           # 16 pF each, 8 pF in series
+LAST_SIDE = 155          # 48 pF each, 24 pF in series
 
 # estimated parasitics
 DIFF_EXT = 0.29          # source and drain diffusion length (um)

@@ -73,6 +73,8 @@ REARM = 24.3e-3          # rail above VH before the first step
 STEP = 26.2e-3           # step to 1.45 V
 REARM_DEEP = 26.8e-3     # rail above VH before the second step
 STEP_DEEP = 28.2e-3      # step to 1.40 V
+REARM_LAST = 32.0e-3     # 1.76 V on the last 20 mV/ms rise
+STEP_LAST = 37.5e-3      # step to 1.30 V
 
 
 class DetBench(unittest.TestCase):
@@ -81,9 +83,10 @@ class DetBench(unittest.TestCase):
     def case(self, edges):
         return run_deck("det.sp", self.cells, [pwl("vthi", "rail_hi", pulses(edges))])
 
-    def normal(self, release=12e-6, deep=3e-6):
+    def normal(self, release=12e-6, deep=3e-6, last=5e-6):
         return [RISE_SLOW, FALL_SLOW, RISE_FAST, FALL_FAST,
-                REARM, STEP + release, REARM_DEEP, STEP_DEEP + deep]
+                REARM, STEP + release, REARM_DEEP, STEP_DEEP + deep,
+                REARM_LAST, STEP_LAST + last]
 
     def test_known_answer(self):
         figures = self.case(self.normal())
@@ -95,6 +98,29 @@ class DetBench(unittest.TestCase):
         self.assertAlmostEqual(figures["delay_fall_us"], (FALL_FAST - CROSS_FAST) * 1e6, delta=0.2)
         self.assertAlmostEqual(figures["release_us"], 12.0, delta=0.2)
         self.assertAlmostEqual(figures["release_deep_us"], 3.0, delta=0.2)
+        self.assertEqual(figures["rebounds"], 0)
+
+    def test_rebounds(self):
+        # a rise 0.2 us after the release and a second one later count twice
+        edges = self.normal() + [STEP_LAST + 5.2e-6, STEP_LAST + 90e-6,
+                                 STEP_LAST + 200e-6, STEP_LAST + 300e-6]
+        figures = self.case(edges)
+        self.assertEqual(figures["rebounds"], 2)
+
+    def test_low_before_last_step(self):
+        # rail_hi rises only after the step, so no rebound is judged
+        edges = self.normal()
+        edges[8] = STEP_LAST + 10e-6
+        edges[9] = STEP_LAST + 50e-6
+        figures = self.case(edges)
+        self.assertNotIn("rebounds", figures)
+        self.assertIn("release_us", figures)
+
+    def test_no_release_after_last_step(self):
+        # rail_hi stays high after the step, so no rebound count is printed
+        figures = self.case(self.normal()[:-1])
+        self.assertNotIn("rebounds", figures)
+        self.assertIn("release_deep_us", figures)
 
     def test_release_scale(self):
         figures = self.case(self.normal(release=40e-6, deep=25e-6))
@@ -117,7 +143,7 @@ class DetBench(unittest.TestCase):
     def test_no_slow_fall(self):
         # rail_hi rises once and stays high, so the thresholds are not printed
         figures = self.case([RISE_SLOW])
-        for name in ("vh", "vl", "hyst_mv", "delay_fall_us", "vh_fast", "vl_fast"):
+        for name in ("vh", "vl", "hyst_mv", "delay_fall_us", "vh_fast", "vl_fast", "rebounds"):
             self.assertNotIn(name, figures)
 
     def test_late_fast_rise(self):

@@ -7,10 +7,19 @@ rail into an on-chip store above 7 V. It runs in hysteretic bursts under a rail
 detector, and a store-limit comparator stops it near 9.25 V, below the 10.5 V
 drain rating. Its own overhead is a few tens of nanoamps.
 
-The scheme follows the reference paper on high-voltage on-chip energy storage
-for a wireless-powered PMU (Sections II and IV): the rectifier charges an
-intermediate rail, and the Dickson converter runs only while that rail is
-above a hysteretic window.
+The scheme is that of the reference paper on high-voltage on-chip energy
+storage for a wireless-powered PMU (Sections II and IV). The rectifier charges
+an intermediate rail, and the Dickson converter runs only while that rail is
+inside a hysteretic window. The move from 90 nm to SKY130 changed four things:
+
+- The rail window rises to VH = 1.75 V and VL = 1.50 V, because the SKY130
+  diode drops are larger.
+- The pump diodes are diode-connected pfet_g5v0d10v5 devices. Each sits in its
+  own n-well, which a cross-coupled pfet pair ties to the higher terminal, so
+  body effect cannot starve the upper stages and no junction is forward-biased.
+- The high-threshold leakage devices of the original become stacked
+  long-channel devices.
+- A store limit stops the pump below the 10.5 V drain rating.
 
 ## 1. Block diagram
 
@@ -27,14 +36,25 @@ above a hysteretic window.
 ```
 
 The control law is `run = !full & (rail_hi | test_en)`. Every block is one
-hand-written SPICE subcircuit in `spice/`, and the top cell is `cedstore`
-(ports `rail store vref test_en run full vss`). The store is not part of the
-top cell. A testbench builds it from cap_mim_m3_1 as a series pair of at least
-100 pF.
+hand-written SPICE subcircuit in `spice/`, and the top cell is `cedstore`. The
+store is not part of the top cell. A testbench builds it from cap_mim_m3_1 as
+a series pair of at least 100 pF.
+
+The top cell has the following ports.
+
+| Port | Direction | Function |
+|---|---|---|
+| rail | supply | harvester rail, 1.40-1.85 V |
+| store | output | store capacitor, up to VLIM |
+| vref | input | 0.5 V reference, through 1 MOhm |
+| test_en | input | forces the pump on past the rail detector |
+| run | output | pump enable |
+| full | output | store at VLIM; gates the pump in every mode |
+| vss | supply | ground |
 
 ## 2. Results
 
-RESULTS_TABLE
+RESULTS
 
 ## 3. Use
 
@@ -47,9 +67,9 @@ and the sky130A kit under `PDK_ROOT`.
 | `make sim` | runs the whole circuit at the typical corner and prints the store voltage and the efficiency |
 | `make test` | runs what CI runs: the unit tests of the measurement scripts, then `signoff run signoff/cedstore.toml` |
 
-`signoff run` ends with one line. Only SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that everything that failed is listed in `signoff/pending`, which
-CI prints.
+`signoff run` ends with one line, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every check that failed stands in `signoff/pending`,
+which CI prints.
 
 ## 4. Documents
 
