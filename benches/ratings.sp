@@ -39,8 +39,9 @@ vmid     mid     0       {vdd/2}
 .include benches/ratings_save.inc
 .save v(full) v(mid)
 
-* the limit and detector dividers carry picoamps, far below the default gmin
-.option gmin=1e-15
+* the limit divider carries 0.4 pA at ss_cold, so gmin is that of the lim
+* testbench
+.option gmin=1e-16
 
 .control
 set num_threads=1

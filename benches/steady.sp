@@ -42,7 +42,9 @@ rtest    test_in test_en 10k
 xdut     rail store vref test_en run full 0      cedstore
 vmid     mid     0       {vdd/2}
 
-.option gmin=1e-15
+* the limit divider carries 0.4 pA at ss_cold, so gmin is that of the lim
+* testbench
+.option gmin=1e-16
 .ic v(store)={vst} v(smid)={vst/2}
 .include benches/pump_profile.inc
 

@@ -315,54 +315,60 @@ xe37_8  n36    n36   m37_7  store sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12
 * Capacitive divider
 * ----------------------------------------------------------------------------
 
-* Each stack node carries about 21 fF of n-well to substrate at its reverse
-* bias, which the picoamp stack cannot charge on a store ramp, so the tap would
-* lag by tens of ms. MIM capacitors feed every node its share of the ramp
-* current instead: nodes 19 to 36 from the store, nodes 1 to 18 from the node
-* 18 above, so no MIM sees more than 18/37 of the store (4.9 V at 10 V). Node k
-* draws 21 fF x k/37 of the store slope, and node j = k + 18 also passes on the
-* share of node k. Tap 2 carries 150 fF more for the comparator input. Bottom
-* plates (c1) face the upper node.
-xcf1   n1    n19   sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
-xcf2   n2    n20   sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93
+* The picoamp stack cannot charge the well junctions on a store ramp, so the
+* tap would lag by tens of ms and its trip would depend on where the store
+* came from. MIM capacitors feed every node its share of the ramp current
+* instead: nodes 19 to 36 from the store, nodes 2 to 18 from the node 18
+* above and node 1 from node 10, so no MIM sees more than 18/37 of the store
+* (4.9 V at 10 V). Each feed is sized so that node k moves by k/37 of the
+* store. It carries k times the node's own load plus the share of every node
+* it passes on, divided by its own voltage ratio. The loads are the pd2nw well junction at its
+* bias with a 9.25 V store (24 fF at node 1 falling to 12 fF at node 36 at
+* tt), the comparator input at tap 2 (60 fF) and the wire load at node 20.
+* The element capacitances lie between neighbouring nodes and are equal in
+* every element, so they need no feed. Node 1 hangs from node 10 because its
+* 1.3 fF share from node 19 is below the smallest MIM. Bottom plates (c1)
+* face the upper node.
+xcf1   n1    n10   sky130_fd_pr__cap_mim_m3_1 w=1.01 l=1.01
+xcf2   n2    n20   sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
 xcf3   n3    n21   sky130_fd_pr__cap_mim_m3_1 w=1.17 l=1.17
-xcf4   n4    n22   sky130_fd_pr__cap_mim_m3_1 w=1.38 l=1.38
-xcf5   n5    n23   sky130_fd_pr__cap_mim_m3_1 w=1.56 l=1.56
-xcf6   n6    n24   sky130_fd_pr__cap_mim_m3_1 w=1.72 l=1.72
-xcf7   n7    n25   sky130_fd_pr__cap_mim_m3_1 w=1.87 l=1.87
-xcf8   n8    n26   sky130_fd_pr__cap_mim_m3_1 w=2.01 l=2.01
-xcf9   n9    n27   sky130_fd_pr__cap_mim_m3_1 w=2.14 l=2.14
-xcf10  n10   n28   sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27
-xcf11  n11   n29   sky130_fd_pr__cap_mim_m3_1 w=2.38 l=2.38
-xcf12  n12   n30   sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-xcf13  n13   n31   sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-xcf14  n14   n32   sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
-xcf15  n15   n33   sky130_fd_pr__cap_mim_m3_1 w=2.81 l=2.81
-xcf16  n16   n34   sky130_fd_pr__cap_mim_m3_1 w=2.91 l=2.91
-xcf17  n17   n35   sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
-xcf18  n18   n36   sky130_fd_pr__cap_mim_m3_1 w=3.09 l=3.09
-xcs19  n19   store sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
-xcs20  n20   store sky130_fd_pr__cap_mim_m3_1 w=11.59 l=11.59
-xcs21  n21   store sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
-xcs22  n22   store sky130_fd_pr__cap_mim_m3_1 w=4.12 l=4.12
-xcs23  n23   store sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43
-xcs24  n24   store sky130_fd_pr__cap_mim_m3_1 w=4.77 l=4.77
-xcs25  n25   store sky130_fd_pr__cap_mim_m3_1 w=5.14 l=5.14
-xcs26  n26   store sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
-xcs27  n27   store sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0
-xcs28  n28   store sky130_fd_pr__cap_mim_m3_1 w=6.51 l=6.51
-xcs29  n29   store sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
-xcs30  n30   store sky130_fd_pr__cap_mim_m3_1 w=7.79 l=7.79
-xcs31  n31   store sky130_fd_pr__cap_mim_m3_1 w=8.62 l=8.62
-xcs32  n32   store sky130_fd_pr__cap_mim_m3_1 w=9.68 l=9.68
-xcs33  n33   store sky130_fd_pr__cap_mim_m3_1 w=11.07 l=11.07
-xcs34  n34   store sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
-xcs35  n35   store sky130_fd_pr__cap_mim_m3_1 w=16.37 l=16.37
-xcs36  n36   store sky130_fd_pr__cap_mim_m3_1 w=23.66 l=23.66
+xcf4   n4    n22   sky130_fd_pr__cap_mim_m3_1 w=1.34 l=1.34
+xcf5   n5    n23   sky130_fd_pr__cap_mim_m3_1 w=1.48 l=1.48
+xcf6   n6    n24   sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xcf7   n7    n25   sky130_fd_pr__cap_mim_m3_1 w=1.71 l=1.71
+xcf8   n8    n26   sky130_fd_pr__cap_mim_m3_1 w=1.81 l=1.81
+xcf9   n9    n27   sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
+xcf10  n10   n28   sky130_fd_pr__cap_mim_m3_1 w=2.13 l=2.13
+xcf11  n11   n29   sky130_fd_pr__cap_mim_m3_1 w=2.06 l=2.06
+xcf12  n12   n30   sky130_fd_pr__cap_mim_m3_1 w=2.13 l=2.13
+xcf13  n13   n31   sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xcf14  n14   n32   sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27
+xcf15  n15   n33   sky130_fd_pr__cap_mim_m3_1 w=2.34 l=2.34
+xcf16  n16   n34   sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+xcf17  n17   n35   sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
+xcf18  n18   n36   sky130_fd_pr__cap_mim_m3_1 w=2.51 l=2.51
+xcs19  n19   store sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57
+xcs20  n20   store sky130_fd_pr__cap_mim_m3_1 w=11.21 l=11.21
+xcs21  n21   store sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
+xcs22  n22   store sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+xcs23  n23   store sky130_fd_pr__cap_mim_m3_1 w=3.64 l=3.64
+xcs24  n24   store sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcs25  n25   store sky130_fd_pr__cap_mim_m3_1 w=4.18 l=4.18
+xcs26  n26   store sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49
+xcs27  n27   store sky130_fd_pr__cap_mim_m3_1 w=4.83 l=4.83
+xcs28  n28   store sky130_fd_pr__cap_mim_m3_1 w=5.34 l=5.34
+xcs29  n29   store sky130_fd_pr__cap_mim_m3_1 w=5.67 l=5.67
+xcs30  n30   store sky130_fd_pr__cap_mim_m3_1 w=6.19 l=6.19
+xcs31  n31   store sky130_fd_pr__cap_mim_m3_1 w=6.83 l=6.83
+xcs32  n32   store sky130_fd_pr__cap_mim_m3_1 w=7.63 l=7.63
+xcs33  n33   store sky130_fd_pr__cap_mim_m3_1 w=8.69 l=8.69
+xcs34  n34   store sky130_fd_pr__cap_mim_m3_1 w=10.22 l=10.22
+xcs35  n35   store sky130_fd_pr__cap_mim_m3_1 w=12.75 l=12.75
+xcs36  n36   store sky130_fd_pr__cap_mim_m3_1 w=18.37 l=18.37
 
-* Tap 2 is also held by a divider of ten 206 fF units from node 20 (1 up, 9
+* Tap 2 is also held by a divider of ten 207 fF units from node 20 (1 up, 9
 * down), so its ratio rests on MIM matching rather than on the well estimate.
-* Node 20 carries 232 fF more feed for it.
+* Node 20 carries 219 fF more feed for it.
 xct1   n2    n20   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb1   n2    vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb2   n2    vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
