@@ -22,7 +22,9 @@ cedstore steady: store voltage at a 1.6 V rail and 4 nA, 10 pF store
 .param vst   = 7.0
 .param rhold = 1k
 
-vsupply  supply  0       pwl(0 0 50u {vdd})
+* a rail ramp at the harvester's pace; a 50 us ramp with test_en already
+* asserted leaves the ring stalled at ff_hot
+vsupply  supply  0       pwl(0 0 1m {vdd})
 vsin     supply  feed    0
 rfeed    feed    rail    10
 xcrail   rail    0       sky130_fd_pr__cap_mim_m3_1 w=223 l=223
@@ -53,9 +55,9 @@ set num_threads=1
 save v(xdut.clk) v(mid) v(store) v(full)
 
 * clock frequency from a short first run
-tran 1u 2m
-meas tran m_t1 when v(xdut.clk)=v(mid) rise=8 > /dev/null
-meas tran m_t2 when v(xdut.clk)=v(mid) rise=18 > /dev/null
+tran 1u 2.5m
+meas tran m_t1 when v(xdut.clk)=v(mid) rise=1 td=1.2m > /dev/null
+meas tran m_t2 when v(xdut.clk)=v(mid) rise=11 td=1.2m > /dev/null
 let period = (m_t2 - m_t1) / 10
 
 * three slowest ladder constants, then the average over the last third

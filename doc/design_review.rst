@@ -146,3 +146,42 @@ row says otherwise.
        0.5135 V) at a 1.85 V rail at every corner.
      - project rows vlim_rated, vlim_rated_mc, peak_node_raised,
        peak_cap_raised
+
+3. Runs outside CI
+==================
+
+Some findings call for a run that CI does not repeat. The table lists each
+such run as it was made on the schematic, and the ones not made yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Finding
+     - Run
+     - Result
+   * - R6
+     - ``signoff sim signoff/cedstore.toml osc --corner C --at tramp=10m
+       --at vdd=1.2`` and ``signoff sim signoff/cedstore.toml drv --corner C
+       --at vdd=1.2`` at tt, ss_cold and ff_hot
+     - the reference and ring start at every corner (38.6, 25.4 and 32.0 kHz)
+       and every burst of the drivers starts on p1
+   * - R6
+     - ``signoff sim signoff/cedstore.toml cmp --corner C --at vdd=V`` for
+       V = 1.2 V and 1.3 V
+     - the comparator does not switch at 1.2 V at any corner, its output
+       staying low, and switches at 1.3 V at tt and ss_cold; at ff_hot and
+       1.3 V its output toggles near the trip. The 1.2 V floor is therefore
+       not yet shown for the comparators and stands in the pending list.
+   * - R8
+     - a copy of the overhead testbench with cedstore_pump attached to the
+       drivers, at tt, with the rail current sensed ahead of the rail
+       capacitor as the testbench then did
+     - 1951 nA, far above the 150 nA of the finding, against 13.3 nA without
+       the pump
+   * - R1
+     - the steady testbench with the flying capacitors halved
+     - not run
+   * - R7
+     - det with 30 mismatch samples at ss_cold
+     - not run

@@ -7,45 +7,13 @@ synthetic waveforms with known answers. Each case replaces the clock source
 and drivers by PWL sources and keeps the bench's own sources and measures."""
 
 import os
-import re
-import subprocess
-import tempfile
+import sys
 import unittest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-VDD = 1.6
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from deck_cases import VDD, pwl, run_deck  # noqa: E402
+
 CELLS = ("xbias", "xosc", "xdrv", "xcl1", "xcl2", "cwl1", "cwl2")
-
-
-def run_deck(bench, sources, params):
-    """Run a bench with its cells replaced by sources; return its figures."""
-    with open(os.path.join(ROOT, "benches", bench)) as source:
-        lines = source.read().splitlines()
-    kept = []
-    for line in lines:
-        if line.split() and line.split()[0].lower() in CELLS:
-            continue
-        kept.append(line)
-    title, body = kept[0], kept[1:]
-    header = [f".param {k}={v}" for k, v in params.items()]
-    deck = "\n".join([title] + header + sources + body) + "\n"
-    with tempfile.TemporaryDirectory() as work:
-        path = os.path.join(work, "case.sp")
-        with open(path, "w") as handle:
-            handle.write(deck)
-        result = subprocess.run(["ngspice", "-b", path], cwd=work,
-                                capture_output=True, text=True, timeout=600)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
-
-
-def pwl(name, node, points):
-    body = " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
-    return f"{name} {node} 0 pwl({body})"
 
 
 def square(start, stop, period, first_high=False, edge=20e-9):
@@ -109,7 +77,7 @@ class OscBench(unittest.TestCase):
         p1 = square(self.start + clock_period / 2 + 1e-6, stop, clock_period)
         p2 = [(0.0, 0.0)] if p2_stuck else square(self.start + 1e-6, stop, clock_period)
         sources = [pwl("vtclk", "clk", clk), pwl("vtp1", "p1", p1), pwl("vtp2", "p2", p2)]
-        return run_deck("osc.sp", sources, self.params)
+        return run_deck("osc.sp", CELLS, sources, self.params)
 
     def test_known_frequency(self):
         figures = self.case(40e-6)
@@ -161,7 +129,7 @@ class DrvBench(unittest.TestCase):
         p1, p2 = phases_from_clock(bursts, self.period, gap12, gap21, swap)
         sources = [pwl("vtclk", "clk", clk), pwl("vtp1", "p1", p1), pwl("vtp2", "p2", p2),
                    f"rtload rail 0 {load_ohm:g}"]
-        return run_deck("drv.sp", sources, self.params)
+        return run_deck("drv.sp", CELLS, sources, self.params)
 
     def test_gap_and_current(self):
         figures = self.case(1.3e-6, 0.9e-6)

@@ -11,7 +11,7 @@ import sys
 import unittest
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from test_det_lim_measures import VDD, run_deck  # noqa: E402
+from deck_cases import VDD, run_deck  # noqa: E402
 
 
 def history_source(limit=9.3, error=0.0, inverted=False):

@@ -54,7 +54,53 @@ The top cell has the following ports.
 
 ## 2. Results
 
-RESULTS
+Every figure below is from the schematic, with estimated wire loads and MIM
+bottom plates, in the sign-off run of this revision (`make test`, which runs
+`signoff run signoff/cedstore.toml` at tt, ss_cold and ff_hot and 30
+fixed-seed mismatch samples at tt). Nothing is extracted yet. The table gives
+the worst figure of each row of the specification over its corners.
+
+| Row | Limit | Worst figure | Corner | Status |
+|---|---|---|---|---|
+| store_v_tt, store voltage at 1.6 V and 4 nA | at least 7.0 V | 9.28 V | tt | met |
+| store_v, every corner | at least 7.0 V | 9.27 V (tt 9.28 V, ss_cold 9.35 V) | ff_hot | met |
+| efficiency, 7 V store, 20 nA | at least 12 % | 15.9 % (tt 19.0 %, ss_cold 16.5 %) | ff_hot | met |
+| overhead current | at most 40 nA | 13.3 nA | tt | met |
+| VH | 1.70-1.85 V | 1.752-1.766 V | all | met |
+| VL | 1.45-1.58 V | 1.492-1.498 V | all | met |
+| hysteresis | at least 120 mV | 254 mV | ff_hot | met |
+| VH, VL, hysteresis over 30 samples | as above | 1.729-1.793 V, 1.466-1.521 V, 261 mV | tt | met |
+| VLIM | 9.0-10.0 V | 9.25-9.40 V | all | met |
+| VLIM over 30 samples | 9.0-10.0 V | 9.11-9.39 V | tt | met |
+| store divider at 10 V | at most 1 nA | 0.72 nA | ff_hot | met |
+| peak pump node | at most 10.5 V | 9.97 V | ff_hot | met |
+| peak MIM voltage | at most 5.0 V | 4.65 V | ff_hot | met |
+| reference and ring start, 10 us and 10 ms ramps | 1 | 1 | all | met |
+| start-up, first enable | at most 10 ms | 1.13 ms | ss_cold | met |
+| start-up, bursts | at least 3 | 21 (tt 35) | ss_cold | no figure at ff_hot, pending |
+| start-up, least store rise | at least 1 mV | 18.7 mV (tt 35.0 mV) | ss_cold | no figure at ff_hot, pending |
+| leakage back through the stopped pump | at most 1 nA | 0.012 nA | ff_hot | met |
+| model against transistors | at most 150 mV | not built | | pending |
+| control logic testbench, reset test, flow | 0 failures, 0 unknowns, no negative slack | not built | | pending |
+| stretch: efficiency | at least 20 % | 19.0 % | tt | missed (stretch) |
+| stretch: store voltage | at least 8.0 V | 9.28 V | tt | met |
+
+The start-up rows print no burst figure where the rail falls below 1.2 V, the
+least rail at which the blocks are meant to be shown to work. At ff_hot the
+rail falls to 1.18 V. The project adds rows of its own beside the
+specification's, and `signoff/pending` lists every row that is not met, with
+its figure and reason.
+
+| Project row | Limit | Worst figure | Corner |
+|---|---|---|---|
+| first_phase, every burst starts on p1 | 1 | 1 | all |
+| clock_range, oscillator frequency | 12-40 kHz | 14.6-29.7 kHz | all |
+| vlim_rated, VLIM for the drain rating | at most 9.5 V | 9.40 V (9.39 V over 30 samples) | ss_cold |
+| no_rebound, detector after a rail step | 0 | 0 (30 samples too) | all |
+| peak_node_raised, trip at 9.5 V and a 1.85 V rail | at most 10.5 V | 10.52 V | ss_cold (pending) |
+| peak_cap_raised | at most 5.0 V | 4.84 V | ss_cold |
+| limit_history, trip against store history | at most 20 mV | 49.3 mV | ss_cold (pending) |
+| rail_floor, least rail in start-up | at least 1.2 V | 1.18 V | ff_hot (pending) |
 
 ## 3. Use
 
