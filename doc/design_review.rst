@@ -130,9 +130,9 @@ row says otherwise.
        1.2 V at which the blocks are shown to work.
      - blocks startup_bursts, startup_rise
      - the comparator gets a tail kick and an armed pull-down driven by the
-       rail step itself; det prints the thresholds on fast ramps and the
-       release time after a step; startup prints no burst figures when the
-       rail falls below 1.2 V, and a project row holds the rail minimum.
+       rail step itself; det prints the thresholds on fast ramps, the release
+       time after a step and any rebound; a project row holds the rail
+       minimum of the startup testbench at 1.2 V.
      - det (vh_fast, vl_fast, delay_fall_us, release_us); startup; project
        row rail_floor
    * - S3
@@ -183,5 +183,6 @@ such run as it was made on the schematic, and the ones not made yet.
      - the steady testbench with the flying capacitors halved
      - not run
    * - R7
-     - det with 30 mismatch samples at ss_cold
-     - not run
+     - ``signoff sim signoff/cedstore.toml det --corner ss_cold --samples 30``
+     - VH 1.730-1.794 V, VL 1.467-1.528 V, hysteresis at least 257 mV, no
+       rebound, release after a step 6.5-12.0 us

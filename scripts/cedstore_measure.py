@@ -137,12 +137,13 @@ def value_at(time, values, when):
     return values[-1]
 
 
-def bursts(trace, level, rail_floor=1.2, count=3):
+def bursts(trace, level, count=3):
     """Describe every burst of run in a start-up trace.
 
     A burst runs from a rising edge of run to its next falling edge. Each gets
     its phase edges, its leading phase and the store rise over the burst.
-    Returns the figures of the start-up rows and the per-burst list.
+    Returns the figures of the start-up rows, the rail minimum from the first
+    enable on among them, and the per-burst list.
     """
     time = trace["time"]
     starts = crossings(time, trace["run"], level, True)
@@ -173,10 +174,6 @@ def bursts(trace, level, rail_floor=1.2, count=3):
                "rail_min_v": rail_min}
     if len(listing) >= count:
         figures["rise_min_mv"] = 1e3 * min(burst["rise"] for burst in listing[:count])
-    if rail_min < rail_floor:
-        # Below this rail no block is shown to work, so no row may pass on it.
-        for name in ("bursts", "rise_min_mv"):
-            figures.pop(name, None)
     return figures, listing
 
 

@@ -147,15 +147,14 @@ class Bursts(unittest.TestCase):
         self.assertEqual(figures["bursts"], 1)
         self.assertNotIn("rise_min_mv", figures)
 
-    def test_low_rail_prints_no_burst_figures(self):
-        sag = lambda t: 1.1 if 3.05e-3 < t < 3.06e-3 else 1.6
+    def test_rail_minimum_after_first_enable(self):
+        sag = lambda t: 1.1 if 3.05e-3 < t < 3.06e-3 else (0.5 if t < 0.5e-3 else 1.6)
         trace = pulse_trace([(1e-3, 1.2e-3, "p1", 0.010),
                              (3e-3, 3.2e-3, "p1", 0.010),
                              (5e-3, 5.2e-3, "p1", 0.010)], rail=sag)
         figures, _ = measure.bursts(trace, 0.8)
         self.assertAlmostEqual(figures["rail_min_v"], 1.1)
-        self.assertNotIn("bursts", figures)
-        self.assertNotIn("rise_min_mv", figures)
+        self.assertEqual(figures["bursts"], 3)
 
     def test_no_run_fails(self):
         trace = pulse_trace([])
