@@ -101,6 +101,14 @@ still open are marked so and stand in ``signoff/pending``.
    lower elements pulled the tap toward the lagging stack. A feed network of
    MIMs now supplies each stack node its share of the ramp current, and the
    VLIM readings at 2.5 V/s and 25 V/s agree within 15 mV at every corner.
+   The network was first sized for a flat 21 fF of well load on every node and
+   150 fF at the comparator input. Probed from the kit models, the wells load
+   24 fF at node 1 falling to 12 fF at node 36, and the comparator 60 fF, so
+   the tap moved 7.6 % too far on a store change and the trip depended on
+   where the store came from (87 mV at tt in the history case of the lim
+   testbench). The feeds are now sized from those loads, and the history
+   figure is 5.2 mV at tt and 0.4 mV at ff_hot. At ss_cold it is 49 mV,
+   because the DC ratio of the 0.4 pA stack itself moves with gmin (open).
 
 3.7 VLIM high at ff_hot
    With the limit wells modelled by the kit's deep n-well diode, their leakage
@@ -117,8 +125,8 @@ still open are marked so and stand in ``signoff/pending``.
    testbench. The comparator now has a tail kick, a MIM from the rail that
    drives a burst of tail current when the rail steps down, and a pull-down on
    the gain node fed the same way and armed only while the output is high.
-   The release after a step to 1.45 V takes 5 us at tt, 13 us at ss_cold and
-   2 us at ff_hot.
+   The release after a step to 1.45 V takes 3.4 us at tt, 9.4 us at ss_cold
+   and 1.7 us at ff_hot.
 
 3.9 Kick path biased toward release
    With the x node resting on the tail, the kick starved the inp side, and
@@ -132,7 +140,19 @@ still open are marked so and stand in ``signoff/pending``.
    90 mV with trivial netlist changes. Reset devices gated by the Schmitt's
    inner node fixed it.
 
-3.10 Detector asserted by a fast power-up at ss_cold
+3.10 Release rebound after a deep step
+   In the startup testbench at ss_cold, rail_hi fell after a rail step and
+   rose again 0.2 us later, then stayed high with the rail at 1.35 V until the
+   slow path released it about 90 us later. The kick had pulled the output
+   low while the x node was still near its clamp, so the gain pfet lifted the
+   gain node again as soon as the pull-down disarmed. A 20 fF MIM from x to
+   the Schmitt's inner node now lifts x by about 0.5 V when the output falls,
+   which holds the gain pfet off until the input stage has caught up, and a
+   kick capacitor doubled to 1.6 pF wins back the release time. A 40 fF
+   capacitor fixed the rebound too but slowed the release to 30 us at
+   ss_cold. The det testbench counts rebounds after a step to 1.30 V.
+
+3.11 Detector asserted by a fast power-up at ss_cold
    A rail ramped from 0 to 1.6 V in 50 us left rail_hi asserted at ss_cold,
    although the rail never reached VH, so the static current of the efficiency
    testbench included a running pump (1.45 uA). The efficiency testbench now
@@ -197,7 +217,10 @@ still open are marked so and stand in ``signoff/pending``.
    and the limit reacts in one or two cycles, so the store cycles by about
    0.5 V. An average over 20 clock periods caught part of a limit cycle, and
    the two starts read 9.10 V and 9.33 V. Each run is now averaged over whole
-   limit cycles in its last third.
+   limit cycles in its last third. Averaging alone left 79 mV at tt and 151 mV
+   at ss_cold, because the limit trip depended on where the store had come
+   from (3.6). With the feeds resized and gmin at 1e-16 S, the two starts
+   agree within 10 mV at tt, 37 mV at ss_cold and 1 mV at ff_hot.
 
 5.7 Rail current swamped by the rail capacitor
    The rail current was first sensed between the supply and the 100 pF rail
@@ -218,3 +241,11 @@ still open are marked so and stand in ``signoff/pending``.
    away from their state with both phases low. The profile now starts stage
    1 a diode drop below the rail and the last stage a drop above the store
    less the coupled swing, which matches the pump testbench at tt.
+
+5.10 One parameter for each alterparam
+   ``alterparam`` sets only the first ``name=value`` of its line, so the
+   divider-current run of the lim testbench kept the ramp's end value and
+   measured at about 9.9 V, not 10 V. Each parameter now gets its own line.
+   In the same testbench ``$&`` inside an ``if`` block was expanded before the
+   block ran and left ``alterparam`` empty, so those runs stand outside any
+   ``if`` and take their levels from control variables.
