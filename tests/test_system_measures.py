@@ -1,0 +1,50 @@
+# ============================================================================
+# test_system_measures.py  checks of the overhead bench arithmetic
+# ============================================================================
+
+import os
+import sys
+import unittest
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from deck_cases import VDD, run_deck  # noqa: E402
+
+CELLS = ("xbias", "xosc", "xdrv", "xdet", "xlim", "xctrl", "xcrail")
+
+
+def clock(frequency):
+    period = 1 / frequency
+    return (f"vclk clk 0 pulse(0 {VDD} 10u 100n 100n {period / 2 - 100e-9:.9g} "
+            f"{period:.9g})")
+
+
+class Overhead(unittest.TestCase):
+
+    def case(self, load, sources):
+        return run_deck("overhead.sp", CELLS,
+                        ["cbulk bulk 0 100p",
+                         f"iload rail 0 {load}"] + sources,
+                        {"vdd": VDD})
+
+    def test_known_current_and_clock(self):
+        figures = self.case("20n", [clock(20e3)])
+        self.assertAlmostEqual(figures["irail_na"], 20.0, delta=0.2)
+        self.assertAlmostEqual(figures["freq_khz"], 20.0, delta=0.1)
+
+    def test_current_scale(self):
+        figures = self.case("7n", [clock(12e3)])
+        self.assertAlmostEqual(figures["irail_na"], 7.0, delta=0.1)
+        self.assertAlmostEqual(figures["freq_khz"], 12.0, delta=0.1)
+
+    def test_current_into_the_rail_reads_negative(self):
+        figures = self.case("-5n", [clock(20e3)])
+        self.assertAlmostEqual(figures["irail_na"], -5.0, delta=0.1)
+
+    def test_stopped_clock_prints_no_figure(self):
+        figures = self.case("20n", ["vclk clk 0 0"])
+        self.assertNotIn("irail_na", figures)
+        self.assertNotIn("freq_khz", figures)
+
+
+if __name__ == "__main__":
+    unittest.main()
