@@ -8,7 +8,13 @@ cedstore design notes
 
 Each entry is a failure met while the first cut was designed and simulated on
 the schematic, with its cause and the fix that is now in the design. Entries
-still open are marked so and stand in ``signoff/pending``.
+still open are marked so and stand in ``signoff/pending``. Every figure here
+is from the schematic. Figures of the current design come from
+``signoff sim signoff/cedstore.toml BENCH --corner C`` with the testbench and
+corner named in the entry, or from the sign-off run of ``make test``. Figures
+of a circuit as it stood before its fix come from the same testbenches run on
+that earlier netlist, or, where so said, from a copy of a testbench with a
+block given its own supply or probe. Those earlier runs are not kept.
 
 1. Bias reference and oscillator
 ================================

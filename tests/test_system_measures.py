@@ -1,5 +1,5 @@
 # ============================================================================
-# test_system_measures.py  checks of the overhead bench arithmetic
+# test_system_measures.py  checks of the overhead and leak arithmetic
 # ============================================================================
 
 import os
@@ -44,6 +44,23 @@ class Overhead(unittest.TestCase):
         figures = self.case("20n", ["vclk clk 0 0"])
         self.assertNotIn("irail_na", figures)
         self.assertNotIn("freq_khz", figures)
+
+
+class Leak(unittest.TestCase):
+
+    def case(self, current):
+        sources = ["vp1 xcore.p1 0 0", "vp2 xcore.p2 0 0",
+                   f"iback pstore 0 {current}"]
+        return run_deck("leak.sp", ("xcore", ".ic"), sources, {"vdd": VDD})
+
+    def test_known_leak(self):
+        self.assertAlmostEqual(self.case("0.3n")["ileak_na"], 0.3, delta=0.003)
+
+    def test_scale(self):
+        self.assertAlmostEqual(self.case("0.75n")["ileak_na"], 0.75, delta=0.005)
+
+    def test_current_into_the_store_reads_negative(self):
+        self.assertAlmostEqual(self.case("-0.2n")["ileak_na"], -0.2, delta=0.003)
 
 
 if __name__ == "__main__":
