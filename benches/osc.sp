@@ -16,10 +16,18 @@ rsup   sup    rail   1k
 crail  rail   0      2n
 
 * ----------------------------------------------------------------------------
-* Enable, 1.5 ms after the ramp
+* Enable, 1.5 ms after the ramp or with the rail
 * ----------------------------------------------------------------------------
 
-ven    enx    0      pwl(0 0 {tramp+1.5m} 0 {tramp+1.5m+1u} {vdd})
+* en_early = 1 raises en with the rail, so the ring powers up enabled. The
+* 5 mV dip on en 100 us after the ramp stands in for the device noise that
+* ngspice leaves out of a transient, which would move a real ring off its
+* balance point.
+.param en_early = 0
+ven    enx    0      pwl(0 0 {tramp} {en_early*vdd}
++                        {tramp+100u} {en_early*vdd} {tramp+100.5u} {en_early*(vdd-5m)}
++                        {tramp+101.5u} {en_early*(vdd-5m)} {tramp+102u} {en_early*vdd}
++                        {tramp+1.5m} {en_early*vdd} {tramp+1.5m+1u} {vdd})
 ren    enx    en     10k
 
 * ----------------------------------------------------------------------------

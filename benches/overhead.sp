@@ -10,11 +10,12 @@ cedstore overhead: rail current of clock, unloaded drivers, comparators and logi
 * Supplies and inputs
 * ----------------------------------------------------------------------------
 
-* The rail is at its full value from the operating point, so the picoamp
-* dividers and their MIM paths start settled, and test_en starts the clock
-* afterwards. The current is sensed between the rail capacitor and the
-* blocks, because the time-step error of a 100 pF capacitor swamps nanoamps.
-vsupply  supply  0      {vdd}
+* The rail ramps in 1 ms, as the harvester lifts it, because some nodes of
+* the blocks rest elsewhere after a ramp than at an operating point, and
+* test_en starts the clock afterwards. The current is sensed between the
+* rail capacitor and the blocks, because the time-step error of a 100 pF
+* capacitor swamps nanoamps.
+vsupply  supply  0      pwl(0 0 1m {vdd})
 rfeed    supply  bulk   1k
 xcrail   bulk    0      sky130_fd_pr__cap_mim_m3_1 w=223 l=223
 vsense   bulk    rail   0
@@ -25,9 +26,14 @@ rref     vref_in vref   1meg
 vstore   store_in 0     7.0
 rstore   store_in store 1k
 
-* test_en from a rail-powered driver with a finite edge
-vtest    test_in 0      pwl(0 0 200u 0 210u {vdd})
-rtest    test_in test_en 10k
+* test_en from a rail-powered driver with a finite edge. With test_open = 1
+* the pin is left open, and its leakage is modelled as 100 GOhm to mid-rail,
+* where a floating gate input draws the most crowbar current.
+.param test_open = 0
+.csparam test_open = {test_open}
+vtest    test_in 0      pwl(0 0 1.2m 0 1.21m {vdd})
+rtest    test_in test_en {test_open ? 1e15 : 10k}
+rleak    test_en mid    {test_open ? 100g : 1e15}
 
 * ----------------------------------------------------------------------------
 * Blocks, with the drivers unloaded but for their own wire loads
@@ -47,12 +53,14 @@ vmid     mid 0 {vdd/2}
 
 .control
 set num_threads=1
-save v(clk) v(mid) i(vsense)
-tran 1u 3.5m
+save v(clk) v(mid) v(test_en) i(vsense)
+tran 1u 4.5m
 
-* twenty whole clock periods after 1 ms of settling
-meas tran m_tstart when v(clk)=v(mid) rise=1 td=1m > /dev/null
-meas tran m_tstop  when v(clk)=v(mid) rise=21 td=1m > /dev/null
+* twenty whole clock periods from 0.8 ms after test_en
+let m_tstart = -1
+let m_tstop = -1
+meas tran m_tstart when v(clk)=v(mid) rise=1 td=2m > /dev/null
+meas tran m_tstop  when v(clk)=v(mid) rise=21 td=2m > /dev/null
 if m_tstop > m_tstart
   meas tran m_iavg avg i(vsense) from=m_tstart to=m_tstop > /dev/null
   let irail = 1e9 * m_iavg
@@ -61,6 +69,19 @@ if m_tstop > m_tstart
   echo "freq_khz = $&freq"
 else
   echo "overhead: the clock did not run, no figure"
+end
+
+* open test pin: the whole last millisecond, whatever the clock does
+if time[length(time)-1] > 4.4999e-3
+  meas tran m_iopen avg i(vsense) from=3.5m to=4.5m > /dev/null
+  meas tran m_vopen avg v(test_en) from=3.5m to=4.5m > /dev/null
+  if test_open > 0
+    let irail_open = 1e9 * m_iopen
+    echo "irail_open_na = $&irail_open"
+    echo "test_en_open_v = $&m_vopen"
+  end
+else
+  echo "overhead: transient ended early, no figures"
 end
 .endc
 .end

@@ -46,6 +46,31 @@ class Overhead(unittest.TestCase):
         self.assertNotIn("freq_khz", figures)
 
 
+class OpenTestPin(unittest.TestCase):
+
+    def case(self, load, test_open):
+        # the deck's own default of test_open is dropped with its .param line
+        return run_deck("overhead.sp", CELLS + (".param",),
+                        ["cbulk bulk 0 100p", f"iload rail 0 {load}",
+                         "vclk clk 0 0", "vpin test_en 0 0.1"],
+                        {"vdd": VDD, "test_open": test_open})
+
+    def test_known_current(self):
+        figures = self.case("6n", 1)
+        self.assertAlmostEqual(figures["irail_open_na"], 6.0, delta=0.06)
+        self.assertAlmostEqual(figures["test_en_open_v"], 0.1, delta=0.001)
+        self.assertNotIn("irail_na", figures)
+
+    def test_current_scale(self):
+        figures = self.case("25n", 1)
+        self.assertAlmostEqual(figures["irail_open_na"], 25.0, delta=0.25)
+
+    def test_driven_pin_prints_no_open_figure(self):
+        figures = self.case("6n", 0)
+        self.assertNotIn("irail_open_na", figures)
+        self.assertNotIn("test_en_open_v", figures)
+
+
 class Leak(unittest.TestCase):
 
     def case(self, current):
