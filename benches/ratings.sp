@@ -16,7 +16,9 @@ cedstore ratings: device voltages while the limit holds a 100 pF store
 * 9.25 V limit at 9.5 V, the highest the ratings allow)
 .param vref_level = 0.5
 
-vsupply  supply  0       pwl(0 0 50u {vdd})
+* The rail ramps at the harvester's pace and test_en follows 0.2 ms later,
+* so the ring starts from its parked state as it does in a burst.
+vsupply  supply  0       pwl(0 0 1m {vdd})
 vsin     supply  feed    0
 rfeed    feed    rail    10
 xcrail   rail    0       sky130_fd_pr__cap_mim_m3_1 w=223 l=223
@@ -28,7 +30,7 @@ iload    store   0       4n
 
 vref_src vref_in 0       {vref_level}
 rref     vref_in vref    1meg
-vtest    test_in 0       pwl(0 0 1u {vdd})
+vtest    test_in 0       pwl(0 0 1.2m 0 1.21m {vdd})
 rtest    test_in test_en 10k
 
 xdut     rail store vref test_en run full 0      cedstore
@@ -47,9 +49,26 @@ vmid     mid     0       {vdd/2}
 set num_threads=1
 tran 1u 10m
 
-* the tenth trip marks ten limit cycles, where the pump reaches VLIM at all
-meas tran m_trip1 when v(full)=v(mid) rise=1
-meas tran m_trip10 when v(full)=v(mid) rise=10
+* ----------------------------------------------------------------------------
+* Trips of the limit
+* ----------------------------------------------------------------------------
+
+* Rising edges of full are counted on the saved points, so no measure can
+* fail. Extremes are read from the first trip on, since before it the pump
+* nodes still carry the initial profile. The post script prints no figure
+* unless the limit tripped at least twice.
+let high = v(full) gt v(mid)
+let points = length(high)
+let last = points - 1
+let before_last = points - 2
+let rises = high[1,$&last] gt high[0,$&before_last]
+let trips = floor(mean(rises) * length(rises) + 0.5)
+let later = time[1,$&last]
+let first_trip = vecmin(later * rises + 1 * (1 - rises))
+echo "trips = $&trips"
+let first_trip_ms = 1e3 * first_trip
+echo "first_trip_ms = $&first_trip_ms"
+let window = time ge first_trip
 
 .include benches/ratings_meas.inc
 .endc

@@ -321,12 +321,23 @@ def post_bursts(folder):
         print(f"{name} = {value:.6g}")
 
 
+def enough_trips(trips, least=2):
+    """Ratings mean something only once the pump has reached the limit."""
+    if trips != int(trips) or trips < 0:
+        raise MeasureError(f"trip count is not a count: {trips}")
+    if trips < least:
+        raise MeasureError(f"the limit tripped {int(trips)} times, fewer than {least}")
+    return int(trips)
+
+
 def post_ratings(folder, include="benches/ratings_meas.inc"):
     if not os.path.exists(include):
         raise MeasureError(f"no {include}")
     with open(include) as handle:
         names = declared_measures(handle.read())
-    figures = ratings(read_measures(read_log(folder), names))
+    log = read_log(folder)
+    enough_trips(read_figures(log, ["trips"])["trips"])
+    figures = ratings(read_measures(log, names))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -99,6 +99,12 @@ def profile(nodes, stages):
     return lines
 
 
+# The testbench sets the vector window to 1 from the first trip of the limit
+# and 0 before it, so no extreme comes from the initial profile. Points
+# outside the window are pushed this far beyond any extreme.
+MASK = 1000
+
+
 def main(argv):
     if len(argv) != 3:
         raise SystemExit("usage: gen_bench_includes.py PUMP_SPICE OUT_DIR")
@@ -129,7 +135,7 @@ def main(argv):
     for node in nodes + ["store"]:
         net = outer(node, names, PREFIX)
         saved.add(net)
-        measures.append(f"let extreme = vecmax(v({net}))")
+        measures.append(f"let extreme = vecmax(v({net}) * window - {MASK} * (1 - window))")
         measures.append(f'echo "node_{node} = $&extreme"')
     everything = [(name, outer(a, names, PREFIX), outer(b, names, PREFIX)) for name, a, b in caps]
     everything += [(f"lim_{name}", outer(a, limit_names, LIMIT_PREFIX), outer(b, limit_names, LIMIT_PREFIX))
@@ -139,9 +145,9 @@ def main(argv):
         saved.update(net for net in (a, b) if net != "0")
         across = f"v({a}) - v({b})" if b != "0" else f"v({a})"
         measures.append(f"let across = {across}")
-        measures.append("let extreme = vecmax(across)")
+        measures.append(f"let extreme = vecmax(across * window - {MASK} * (1 - window))")
         measures.append(f'echo "cap_{name}_hi = $&extreme"')
-        measures.append("let extreme = vecmin(across)")
+        measures.append(f"let extreme = vecmin(across * window + {MASK} * (1 - window))")
         measures.append(f'echo "cap_{name}_lo = $&extreme"')
     with open(f"{folder}/ratings_save.inc", "w") as handle:
         handle.write(BANNER.format(source=f"{source} and {LIMIT_SPICE}"))

@@ -11,12 +11,18 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VDD = 1.6
 
 
-def run_deck(bench, cells, sources, params=None):
-    """Run a bench with its cells and includes replaced; return its figures."""
+def run_deck(bench, cells, sources, params=None, substitutes=None):
+    """Run a bench with its cells and includes replaced; return its figures.
+
+    substitutes maps a whole line of the bench to the lines that stand in
+    its place, such as a generated include read inside .control."""
     with open(os.path.join(ROOT, "benches", bench)) as source:
         lines = source.read().splitlines()
     kept = []
     for line in lines:
+        if substitutes and line.strip() in substitutes:
+            kept += substitutes[line.strip()]
+            continue
         words = line.split()
         if words and (words[0].lower() in cells or words[0].lower() == ".include"):
             continue

@@ -312,6 +312,20 @@ class Ratings(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.declared_measures("* nothing\n")
 
+    def test_two_trips_pass(self):
+        self.assertEqual(measure.enough_trips(2.0), 2)
+        self.assertEqual(measure.enough_trips(7), 7)
+
+    def test_fewer_than_two_trips_fail(self):
+        for trips in (0, 1):
+            with self.assertRaises(measure.MeasureError):
+                measure.enough_trips(trips)
+
+    def test_garbled_trip_count_fails(self):
+        for trips in (2.5, -3):
+            with self.assertRaises(measure.MeasureError):
+                measure.enough_trips(trips)
+
 
 # ----------------------------------------------------------------------------
 # Trace files and post scripts
