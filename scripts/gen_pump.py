@@ -57,16 +57,11 @@ def stage_lines(stage):
     well = f"w{stage}"
     output = stage == STAGES + 1
     width, length = (OUT_W, OUT_L) if output else (DIODE_W, DIODE_L)
-    well_w, well_h = well_size(width, length)
     lines = []
     reason = "wide and short, holds the top node near the store" if output else "about 0.85 V at 20 nA, small junctions"
     lines.append(mos(f"xd{stage}", upper, upper, lower, well, width, length, reason))
     lines.append(mos(f"xa{stage}", well, upper, lower, well, SWITCH_W, SWITCH_L, "charges the well only"))
     lines.append(mos(f"xb{stage}", well, lower, upper, well, SWITCH_W, SWITCH_L, "charges the well only"))
-    # the kit sets .option scale=1u, so diode area is in um2 and perim in um
-    lines.append(f"{'xdw' + str(stage):<6} vss   {well:<5} sky130_fd_pr__model__parasitic__diode_pd2nw "
-                 f"area={well_w * well_h:.3g} perim={2 * (well_w + well_h):.3g}"
-                 f"   $ own well, {well_w:.1f} x {well_h:.1f} um")
     if output:
         return lines
 
@@ -75,7 +70,6 @@ def stage_lines(stage):
         side = SINGLE_SIDE
         lines.append(f"{'xc' + str(stage):<6} {upper:<5} {clock:<5} sky130_fd_pr__cap_mim_m3_1 w={side} l={side}"
                      "   $ 8 pF, under 4.5 V across")
-        lines.append(f"{'cb' + str(stage):<6} {clock:<5} vss   {plate(side) + 'f':<7}  $ wire load")
     else:
         side = LAST_SIDE if stage == STAGES else PAIR_SIDE
         mid = f"m{stage}"
@@ -86,9 +80,6 @@ def stage_lines(stage):
                      f"   $ {value} as a pair")
         lines.append(f"{'xc' + str(stage) + 'b':<6} {mid:<5} {clock:<5} sky130_fd_pr__cap_mim_m3_1 w={side} l={side}"
                      f"   $ {value} as a pair")
-        lines.append(f"{'cb' + str(stage) + 'a':<6} {upper:<5} vss   {plate(side) + 'f':<7}  $ wire load")
-        lines.append(f"{'cb' + str(stage) + 'b':<6} {clock:<5} vss   {plate(side) + 'f':<7}  $ wire load")
-    lines.append(f"{'cw' + str(stage):<6} {upper:<5} vss   {str(NODE_WIRE_FF) + 'f':<7}  $ wire load")
     return lines
 
 

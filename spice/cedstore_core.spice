@@ -7,8 +7,4 @@
 xdrv   rail clk en p1 p2 vss       cedstore_drv
 xpump  rail p1 p2 store vss        cedstore_pump
 
-* phase lines along the row of 18 stages, about 1.8 mm each
-cp1    p1 vss 0.2p   $ wire load
-cp2    p2 vss 0.2p   $ wire load
-
 .ends cedstore_core

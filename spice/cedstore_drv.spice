@@ -133,25 +133,4 @@ xcd2  d2     vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xpf2   f2     d2     rail   rail  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnf2   f2     d2     vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-* MIM plates at 0.15 fF/um2 of plate, short local routes at 0.5 fF,
-* each phase output to the edge of the block at 20 fF
-cw1   d1     vss    2.4f   $ wire load
-cw2   d2     vss    2.4f   $ wire load
-cw3   x1     vss    0.5f   $ wire load
-cw4   x2     vss    0.5f   $ wire load
-cw5   f1     vss    0.5f   $ wire load
-cw6   f2     vss    0.5f   $ wire load
-cw7   q      vss    0.5f   $ wire load
-cw8   qb     vss    0.5f   $ wire load
-cw9   gp1    vss    1f     $ wire load
-cw10  gn1    vss    1f     $ wire load
-cw11  gp2    vss    1f     $ wire load
-cw12  gn2    vss    1f     $ wire load
-cw13  p1     vss    20f    $ wire load
-cw14  p2     vss    20f    $ wire load
-
 .ends cedstore_drv
