@@ -5,12 +5,14 @@
 SHELL   := /bin/bash
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+MAGIC   ?= magic
 CONFIG  := signoff/cedstore.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 GENERATED := spice/cedstore_pump.spice benches/pump_profile.inc benches/ratings_meas.inc \
              benches/ratings_save.inc
 
-.PHONY: all sim unit signoff test clean
+.PHONY: all layout sim unit signoff signoff-core test clean
 
 # ----------------------------------------------------------------------------
 # Sources generated from scripts
@@ -25,10 +27,24 @@ benches/pump_profile.inc benches/ratings_meas.inc benches/ratings_save.inc &: sc
 	$(PYTHON) scripts/gen_bench_includes.py spice/cedstore_pump.spice benches
 
 # ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+
+layout: build/layout/cedstore_core.gds
+
+# Magic writes its GDS only when the whole script has run.
+build/layout/cedstore_core.gds: layout/cedstore_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cedstore_core.tcl \
+		</dev/null >magic.log 2>&1
+	@test -s $@ || { grep -A8 "cedstore_core.tcl:" build/layout/magic.log; echo "layout: no GDS written" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
 # Main job: the whole circuit at the typical corner
 # ----------------------------------------------------------------------------
 
-sim: all
+sim: all layout
 	$(SIGNOFF) sim $(CONFIG) steady --corner tt
 	$(SIGNOFF) sim $(CONFIG) eff --corner tt
 
@@ -39,11 +55,15 @@ sim: all
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
-signoff: all
+signoff: all layout
 	mkdir -p build
 	set -o pipefail; $(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.log
 
-test: all unit signoff
+signoff-core: all layout
+	mkdir -p build
+	set -o pipefail; $(SIGNOFF) run signoff/core.toml 2>&1 | tee build/signoff-core.log
+
+test: all unit signoff signoff-core
 
 clean:
 	rm -rf build
