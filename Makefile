@@ -63,7 +63,7 @@ signoff-core: all layout
 	mkdir -p build
 	set -o pipefail; $(SIGNOFF) run signoff/core.toml 2>&1 | tee build/signoff-core.log
 
-test: all unit signoff signoff-core
+test: all unit signoff-core signoff
 
 clean:
 	rm -rf build
