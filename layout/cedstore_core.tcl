@@ -159,8 +159,9 @@ proc via34 {x y} {
 # Device cells from the kit's generators
 # ----------------------------------------------------------------------------
 
-# Each device is drawn once into a cell of its own, centred on its origin,
-# gate contacts on top only so that source and drain leave downwards.
+# The kit's generators draw at the cell origin, so each device is drawn once
+# into a cell of its own and placed. Gate contacts are on top only, so that
+# source and drain leave downwards.
 proc device {type params} {
     set name [string map {. p} "${type}_[join [dict values $params] _]"]
     if {[cellname list exists $name] eq 0} {
@@ -694,6 +695,9 @@ proc write_core {} {
     set ::parts cedstore_core_parts
     load $::parts
     draw_core
+
+    # Flatten before writing, so that Magic derives the thick-oxide marker
+    # over each merged well rather than over each device.
     flatten cedstore_core
     load cedstore_core
     gds write cedstore_core.gds
