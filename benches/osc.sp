@@ -6,6 +6,9 @@ cedstore osc: reference and ring start from a rail ramp, drivers loaded
 .csparam vdd={vdd}
 .csparam tramp={tramp}
 
+* the drivers are drawn inside the core, so their schematic comes from here
+.include spice/cedstore_drv.spice
+
 * ----------------------------------------------------------------------------
 * Rail
 * ----------------------------------------------------------------------------

@@ -6,6 +6,12 @@ cedstore overhead: rail current of clock, unloaded drivers, comparators and logi
 .include spice/cedstore_det.spice
 .include spice/cedstore_lim.spice
 
+* The drivers are drawn inside the core with the pump, so their schematic
+* comes from here. Extraction supplies their inner wiring, which is left out
+* here (about 10 fF, under 0.4 nA at 20 kHz). The phase lines carry their
+* estimated route to the edge of the driver block.
+.include spice/cedstore_drv.spice
+
 * ----------------------------------------------------------------------------
 * Supplies and inputs
 * ----------------------------------------------------------------------------
@@ -42,6 +48,8 @@ rleak    test_en mid    {test_open ? 100g : 1e15}
 xbias    rail nbias vss                      cedstore_bias
 xosc     rail run nbias clk vss              cedstore_osc
 xdrv     rail clk run p1 p2 vss              cedstore_drv
+cwp1     p1   vss 20f
+cwp2     p2   vss 20f
 xdet     rail vref rail_hi vss               cedstore_det
 xlim     rail store vref full vss            cedstore_lim
 xctrl    rail rail_hi full test_en run vss   cedstore_ctrl

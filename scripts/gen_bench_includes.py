@@ -16,7 +16,10 @@ and the bench's store; ratings_save.inc saves the nets that it reads.
 import re
 import sys
 
-PREFIX = "xdut.xcore.xpump."
+# The core is drawn, so testbenches simulate its extracted netlist, which is
+# flat: the pump's net s1 is xpump_s1 inside the core. Paths through the top
+# cell are not renamed for the extracted core, so they are written that way.
+PREFIX = "xdut.xcore.xpump_"
 PORTS = {"rail": "rail", "p1": "xdut.xcore.p1", "p2": "xdut.xcore.p2",
          "store": "store", "vss": "0"}
 BENCH_CAPS = [("xcstore1", "smid", "store"), ("xcstore2", "smid", "0")]
