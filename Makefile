@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GENERATED := spice/cedstore_pump.spice benches/pump_profile.inc benches/ratings_meas.inc \
              benches/ratings_save.inc
 
-.PHONY: all layout sim unit signoff signoff-core test clean
+.PHONY: all layout sim crossings unit signoff signoff-core test clean
 
 # ----------------------------------------------------------------------------
 # Sources generated from scripts
@@ -47,6 +47,21 @@ build/layout/cedstore_core.gds: layout/cedstore_core.tcl
 sim: all layout
 	$(SIGNOFF) sim $(CONFIG) steady --corner tt
 	$(SIGNOFF) sim $(CONFIG) eff --corner tt
+
+# ----------------------------------------------------------------------------
+# Crossings of the specification's ranges, run outside CI
+# ----------------------------------------------------------------------------
+
+CROSS_BENCHES := osc drv cmp det lim leak overhead
+CROSS_CORNERS := ss_cold_high_rail ff_hot_low_rail ff_hot_high_passives ss_cold_low_passives
+
+crossings: $(CROSS_BENCHES:%=build/crossings/%.log)
+
+build/crossings/%.log: all layout
+	mkdir -p build/crossings
+	set -o pipefail; { status=0; for corner in $(CROSS_CORNERS); do \
+		$(SIGNOFF) sim sweeps/crossings.toml $* --corner $$corner || status=1; \
+	done; exit $$status; } 2>&1 | tee $@
 
 # ----------------------------------------------------------------------------
 # What CI runs
