@@ -8,10 +8,6 @@ cedstore pump leakage with the clock stopped
 
 .param vstore = 7
 .param rpark  = 10k
-.param vd     = 0.75
-.param alpha  = 0.97
-.param base   = {vdd-vd}
-.param step   = {(vstore+2*vd-alpha*vdd-vdd)/17}
 .csparam mid  = {vdd/2}
 
 * ----------------------------------------------------------------------------
@@ -38,25 +34,9 @@ vsense store pstore 0
 * Profile left by a run, both phases low
 * ----------------------------------------------------------------------------
 
-.ic v(xcore.xpump.s1)={base}             v(xcore.xpump.w1)={vdd}
-.ic v(xcore.xpump.s2)={base+1*step}      v(xcore.xpump.w2)={base+1*step}
-.ic v(xcore.xpump.s3)={base+2*step}      v(xcore.xpump.w3)={base+2*step}
-.ic v(xcore.xpump.s4)={base+3*step}      v(xcore.xpump.w4)={base+3*step}
-.ic v(xcore.xpump.s5)={base+4*step}      v(xcore.xpump.w5)={base+4*step}
-.ic v(xcore.xpump.s6)={base+5*step}      v(xcore.xpump.w6)={base+5*step}
-.ic v(xcore.xpump.s7)={base+6*step}      v(xcore.xpump.w7)={base+6*step}
-.ic v(xcore.xpump.s8)={base+7*step}      v(xcore.xpump.w8)={base+7*step}
-.ic v(xcore.xpump.s9)={base+8*step}      v(xcore.xpump.w9)={base+8*step}           v(xcore.xpump.m9)={(base+8*step)/2}
-.ic v(xcore.xpump.s10)={base+9*step}     v(xcore.xpump.w10)={base+9*step}          v(xcore.xpump.m10)={(base+9*step)/2}
-.ic v(xcore.xpump.s11)={base+10*step}    v(xcore.xpump.w11)={base+10*step}         v(xcore.xpump.m11)={(base+10*step)/2}
-.ic v(xcore.xpump.s12)={base+11*step}    v(xcore.xpump.w12)={base+11*step}         v(xcore.xpump.m12)={(base+11*step)/2}
-.ic v(xcore.xpump.s13)={base+12*step}    v(xcore.xpump.w13)={base+12*step}         v(xcore.xpump.m13)={(base+12*step)/2}
-.ic v(xcore.xpump.s14)={base+13*step}    v(xcore.xpump.w14)={base+13*step}         v(xcore.xpump.m14)={(base+13*step)/2}
-.ic v(xcore.xpump.s15)={base+14*step}    v(xcore.xpump.w15)={base+14*step}         v(xcore.xpump.m15)={(base+14*step)/2}
-.ic v(xcore.xpump.s16)={base+15*step}    v(xcore.xpump.w16)={base+15*step}         v(xcore.xpump.m16)={(base+15*step)/2}
-.ic v(xcore.xpump.s17)={base+16*step}    v(xcore.xpump.w17)={base+16*step}         v(xcore.xpump.m17)={(base+16*step)/2}
-.ic v(xcore.xpump.s18)={base+17*step}    v(xcore.xpump.w18)={base+17*step}         v(xcore.xpump.m18)={(base+17*step)/2}
-.ic v(xcore.xpump.w19)={vstore}
+.param vrl = {vdd}
+.param vst = {vstore}
+.include benches/pump_profile_core.inc
 
 .option method=gear reltol=1e-4 abstol=1e-15
 

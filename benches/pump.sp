@@ -15,14 +15,10 @@ cedstore pump alone, store held and floating
 .param rdrive = 500
 .param iload  = 4n
 
-* store hold and ladder profile
+* store hold
 .param vhold  = 7
 .param rhold  = 1k
 .param vstart = 7
-.param vd     = 0.8
-.param alpha  = 0.97
-.param base   = {vrail-vd}
-.param step   = {(vstart+2*vd-alpha*vrail-vrail)/17}
 
 * ----------------------------------------------------------------------------
 * Supplies and phases
@@ -54,38 +50,19 @@ rhold  hold store {rhold}
 * Initial profile, both phases low
 * ----------------------------------------------------------------------------
 
+.param vrl = {vrail}
+.param vst = {vstart}
 .ic v(store)={vstart} v(pout)={vstart} v(smid)={vstart/2}
-.ic v(xpump.s1)={base}             v(xpump.w1)={vrail}
-.ic v(xpump.s2)={base+1*step}      v(xpump.w2)={base+1*step}
-.ic v(xpump.s3)={base+2*step}      v(xpump.w3)={base+2*step}
-.ic v(xpump.s4)={base+3*step}      v(xpump.w4)={base+3*step}
-.ic v(xpump.s5)={base+4*step}      v(xpump.w5)={base+4*step}
-.ic v(xpump.s6)={base+5*step}      v(xpump.w6)={base+5*step}
-.ic v(xpump.s7)={base+6*step}      v(xpump.w7)={base+6*step}
-.ic v(xpump.s8)={base+7*step}      v(xpump.w8)={base+7*step}
-.ic v(xpump.s9)={base+8*step}      v(xpump.w9)={base+8*step}           v(xpump.m9)={(base+8*step)/2}
-.ic v(xpump.s10)={base+9*step}     v(xpump.w10)={base+9*step}          v(xpump.m10)={(base+9*step)/2}
-.ic v(xpump.s11)={base+10*step}    v(xpump.w11)={base+10*step}         v(xpump.m11)={(base+10*step)/2}
-.ic v(xpump.s12)={base+11*step}    v(xpump.w12)={base+11*step}         v(xpump.m12)={(base+11*step)/2}
-.ic v(xpump.s13)={base+12*step}    v(xpump.w13)={base+12*step}         v(xpump.m13)={(base+12*step)/2}
-.ic v(xpump.s14)={base+13*step}    v(xpump.w14)={base+13*step}         v(xpump.m14)={(base+13*step)/2}
-.ic v(xpump.s15)={base+14*step}    v(xpump.w15)={base+14*step}         v(xpump.m15)={(base+14*step)/2}
-.ic v(xpump.s16)={base+15*step}    v(xpump.w16)={base+15*step}         v(xpump.m16)={(base+15*step)/2}
-.ic v(xpump.s17)={base+16*step}    v(xpump.w17)={base+16*step}         v(xpump.m17)={(base+16*step)/2}
-.ic v(xpump.s18)={base+17*step}    v(xpump.w18)={base+17*step}         v(xpump.m18)={(base+17*step)/2}
-.ic v(xpump.w19)={vstart}
+.include benches/pump_profile_alone.inc
 
 * ----------------------------------------------------------------------------
 * Run lengths in clock periods
 * ----------------------------------------------------------------------------
 
-* A held store settles in 5 N^2/pi^2 periods (164), a floating one in three
-* of the ladder's slowest constants, 3 x 0.4 N^2 periods (389).
-.param nheld  = 180
-.param nfloat = 400
+* A held store settles in 5 N^2/pi^2 periods, a floating one in three of
+* the ladder's slowest constants, 3 x 0.4 N^2 periods. Both round up.
 .param nwin   = 10
-.csparam theld  = {nheld*period}
-.csparam tfloat = {nfloat*period}
+.csparam period = {period}
 .csparam twin   = {nwin*period}
 .csparam iref   = {iload}
 
@@ -95,6 +72,11 @@ rhold  hold store {rhold}
 set num_threads=1
 save v(store) i(vsense)
 set ok = 1
+let theld = (ceil(5 * pump_stages^2 / 9.8696) + 15) * period
+let tfloat = (ceil(1.2 * pump_stages^2) + 10) * period
+
+* Every measure starts from an impossible value, so one that fails leaves a
+* value that the checks below refuse instead of a stale one.
 
 * store held at 7 V
 set tend = "$&theld"
@@ -102,9 +84,15 @@ let tfrom = theld - twin
 set tbeg = "$&tfrom"
 tran 0.5u $tend
 if time[length(time)-1] < theld*0.999999
+  echo "pump: the 7 V run ended early"
   set ok = 0
 end
+let ilow = 1e30
 meas tran ilow avg i(vsense) from=$tbeg to=$tend > /dev/null
+if ilow > 1e29
+  echo "pump: the current at 7 V was not measured"
+  set ok = 0
+end
 set i7 = "$&ilow"
 
 * store held at 9 V
@@ -113,18 +101,26 @@ alterparam vstart=9
 reset
 tran 0.5u $tend
 if time[length(time)-1] < theld*0.999999
+  echo "pump: the 9 V run ended early"
   set ok = 0
 end
+let ihigh = 1e30
 meas tran ihigh avg i(vsense) from=$tbeg to=$tend > /dev/null
+if ihigh > 1e29
+  echo "pump: the current at 9 V was not measured"
+  set ok = 0
+end
 set i9 = "$&ihigh"
 
 * rough line for the floating start only; the post script gives the figures
-if $i7 <= $i9
-  set ok = 0
+let vpred = 3
+if $i7 > $i9
+  let rout = 2/($i7 - $i9)
+  let voc = 7 + $i7*rout
+  let vpred = voc - iref*rout
+else
+  echo "pump: no more current at 7 V than at 9 V"
 end
-let rout = 2/($i7 - $i9)
-let voc = 7 + $i7*rout
-let vpred = voc - iref*rout
 if vpred < 3
   let vpred = 3
 end
@@ -144,9 +140,15 @@ let tfrom = tfloat - twin
 set tbeg = "$&tfrom"
 tran 0.5u $tend
 if time[length(time)-1] < tfloat*0.999999
+  echo "pump: the floating run ended early"
   set ok = 0
 end
+let vfinal = 1e30
 meas tran vfinal avg v(store) from=$tbeg to=$tend > /dev/null
+if vfinal > 1e29
+  echo "pump: the floating store was not measured"
+  set ok = 0
+end
 let vstart_used = v(store)[0]
 echo "floating store started at $&vstart_used V"
 
@@ -157,7 +159,7 @@ if $ok = 1
   echo "iout_7v_na = $&iout_7v_na"
   echo "iout_9v_na = $&iout_9v_na"
 else
-  echo "pump: a transient ended early, no figures"
+  echo "pump: no figures"
 end
 .endc
 .end

@@ -7,7 +7,9 @@
     python3 scripts/gen_bench_includes.py spice/cedstore_pump.spice benches
 
 pump_profile.inc starts every pump node near its steady state for a store
-at {vst} and a rail at {vrl}, with both phases low. ratings_meas.inc, read
+at {vst} and a rail at {vrl}, with both phases low, for a testbench of the
+top cell; pump_profile_core.inc and pump_profile_alone.inc do the same for a
+testbench of cedstore_core (xcore) or of the pump alone (xpump). ratings_meas.inc, read
 inside .control, prints the highest voltage of every pump node to substrate
 and the extremes across every MIM capacitor of the pump, the limit divider
 and the bench's store; ratings_save.inc saves the nets that it reads.
@@ -17,6 +19,8 @@ import re
 import sys
 
 PREFIX = "xdut.xcore.xpump."
+PROFILES = {"pump_profile.inc": PREFIX, "pump_profile_core.inc": "xcore.xpump.",
+            "pump_profile_alone.inc": "xpump."}
 PORTS = {"rail": "rail", "p1": "xdut.xcore.p1", "p2": "xdut.xcore.p2",
          "store": "store", "vss": "0"}
 BENCH_CAPS = [("xcstore1", "smid", "store"), ("xcstore2", "smid", "0")]
@@ -80,7 +84,7 @@ def stage(index, stages):
             f" / {stages - 1})")
 
 
-def profile(nodes, stages):
+def profile(nodes, stages, prefix):
     """.ic lines for stage nodes and wells; each well follows its upper node."""
     lines = []
     for node in nodes:
@@ -95,7 +99,7 @@ def profile(nodes, stages):
             value = stage(index, stages)
         else:
             continue
-        lines.append(f".ic v({PREFIX}{node})={{{value}}}")
+        lines.append(f".ic v({prefix}{node})={{{value}}}")
     return lines
 
 
@@ -114,14 +118,14 @@ def main(argv):
     for _, top, bottom in caps:
         if re.match(r"m\d+$", top) and bottom in nodes:
             mids[top] = bottom
-    ic = profile(nodes, stages)
-    for mid, stage_node in sorted(mids.items(), key=lambda item: natural(item[0])):
-        ic.append(f".ic v({PREFIX}{mid})={{{stage(natural(stage_node)[1], stages)} / 2}}")
-
-    with open(f"{folder}/pump_profile.inc", "w") as handle:
-        handle.write(BANNER.format(source=source))
-        handle.write(f".csparam pump_stages = {stages}\n")
-        handle.write("\n".join(ic) + "\n")
+    for name, prefix in PROFILES.items():
+        ic = profile(nodes, stages, prefix)
+        for mid, stage_node in sorted(mids.items(), key=lambda item: natural(item[0])):
+            ic.append(f".ic v({prefix}{mid})={{{stage(natural(stage_node)[1], stages)} / 2}}")
+        with open(f"{folder}/{name}", "w") as handle:
+            handle.write(BANNER.format(source=source))
+            handle.write(f".csparam pump_stages = {stages}\n")
+            handle.write("\n".join(ic) + "\n")
 
     limit_ports, limit_lines = subckt_lines(LIMIT_SPICE, "cedstore_lim")
     limit_names = dict(zip(limit_ports, [LIMIT_PORTS[port] for port in limit_ports]))
