@@ -8,7 +8,8 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/cedstore.toml
 
 PROFILES  := benches/pump_profile.inc benches/pump_profile_core.inc benches/pump_profile_alone.inc
-GENERATED := spice/cedstore_pump.spice $(PROFILES) benches/ratings_meas.inc benches/ratings_save.inc
+SPLIT     := benches/split_hold.inc benches/split_meas.inc
+GENERATED := spice/cedstore_pump.spice $(PROFILES) $(SPLIT) benches/ratings_meas.inc benches/ratings_save.inc
 
 .PHONY: all sim unit signoff test clean
 
@@ -21,7 +22,7 @@ all: $(GENERATED)
 spice/cedstore_pump.spice: scripts/gen_pump.py
 	$(PYTHON) scripts/gen_pump.py $@
 
-$(PROFILES) benches/ratings_meas.inc benches/ratings_save.inc &: scripts/gen_bench_includes.py spice/cedstore_pump.spice spice/cedstore_lim.spice
+$(PROFILES) $(SPLIT) benches/ratings_meas.inc benches/ratings_save.inc &: scripts/gen_bench_includes.py spice/cedstore_pump.spice spice/cedstore_lim.spice
 	$(PYTHON) scripts/gen_bench_includes.py spice/cedstore_pump.spice benches
 
 # ----------------------------------------------------------------------------

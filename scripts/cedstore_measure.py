@@ -13,6 +13,7 @@ naming the run folder:
     python3 scripts/cedstore_measure.py edges
     python3 scripts/cedstore_measure.py pumpline
     python3 scripts/cedstore_measure.py steady
+    python3 scripts/cedstore_measure.py split
 
 Every failure to read an input raises MeasureError and exits non-zero, so a
 run with a missing or garbled figure never prints a number.
@@ -281,6 +282,30 @@ def ratings(values):
 
 
 # ----------------------------------------------------------------------------
+# Series pair splits
+# ----------------------------------------------------------------------------
+
+HALF = re.compile(r'^echo\s+"(half_[A-Za-z0-9_]+)_\$case = ')
+SPLIT_CASES = ("none", "top", "bottom")
+
+
+def declared_halves(text, cases=SPLIT_CASES):
+    """Names of the half_ figures that an include prints, one set a case."""
+    halves = [match.group(1) for match in map(HALF.match, text.splitlines()) if match]
+    if not halves:
+        raise MeasureError("the include declares no half_ measures")
+    return [f"{half}_{case}" for case in cases for half in halves]
+
+
+def split_worst(values):
+    """Highest magnitude across any half, with its name."""
+    if not values:
+        raise MeasureError("no half voltages")
+    name = max(values, key=lambda key: abs(values[key]))
+    return abs(values[name]), name
+
+
+# ----------------------------------------------------------------------------
 # Post scripts
 # ----------------------------------------------------------------------------
 
@@ -361,12 +386,23 @@ def post_pumpline(folder):
     print(f"rout_mohm = {rout / 1e6:.6g}")
 
 
+def post_split(folder, include="benches/split_meas.inc"):
+    if not os.path.exists(include):
+        raise MeasureError(f"no {include}")
+    with open(include) as handle:
+        names = declared_halves(handle.read())
+    value, name = split_worst(read_figures(read_log(folder), names))
+    print(f"split: highest half {name[len('half_'):]}")
+    print(f"vcap_max = {value:.6g}")
+
+
 def main(argv):
     posts = {"efficiency": post_efficiency, "bursts": post_bursts,
              "ratings": post_ratings, "edges": post_edges, "steady": post_steady,
-             "pumpline": post_pumpline}
+             "pumpline": post_pumpline, "split": post_split}
     if len(argv) != 2 or argv[1] not in posts:
-        print("usage: cedstore_measure.py efficiency|bursts|ratings|edges|pumpline|steady", file=sys.stderr)
+        print("usage: cedstore_measure.py efficiency|bursts|ratings|edges|pumpline|steady|split",
+              file=sys.stderr)
         return 2
     try:
         posts[argv[1]](run_folder())

@@ -13,6 +13,10 @@ testbench of cedstore_core (xcore) or of the pump alone (xpump). ratings_meas.in
 inside .control, prints the highest voltage of every pump node to substrate
 and the extremes across every MIM capacitor of the pump, the limit divider
 and the bench's store; ratings_save.inc saves the nets that it reads.
+split_hold.inc holds the stage nodes of the pump alone at that profile and
+puts a defect across each half of every series pair, and split_meas.inc,
+read inside .control after an operating point, prints the voltage across
+every half and across each half of the bench's store.
 """
 
 import re
@@ -24,6 +28,7 @@ PROFILES = {"pump_profile.inc": PREFIX, "pump_profile_core.inc": "xcore.xpump.",
 PORTS = {"rail": "rail", "p1": "xdut.xcore.p1", "p2": "xdut.xcore.p2",
          "store": "store", "vss": "0"}
 BENCH_CAPS = [("xcstore1", "smid", "store"), ("xcstore2", "smid", "0")]
+ALONE_PORTS = {"rail": "rail", "p1": "p1", "p2": "p2", "store": "store", "vss": "0"}
 LIMIT_SPICE = "spice/cedstore_lim.spice"
 LIMIT_PREFIX = "xdut.xlim."
 LIMIT_PORTS = {"rail": "rail", "store": "store", "vref": "vref",
@@ -153,6 +158,43 @@ def main(argv):
     with open(f"{folder}/ratings_meas.inc", "w") as handle:
         handle.write(BANNER.format(source=f"{source} and {LIMIT_SPICE}"))
         handle.write("\n".join(measures) + "\n")
+
+    split_includes(folder, source, lines, names, nodes, stages, caps)
+
+
+def split_includes(folder, source, lines, names, nodes, stages, caps):
+    """Held stage nodes, pair defects and half measures for the split bench."""
+    alone = dict(zip(names, [ALONE_PORTS[port] for port in names]))
+    hold = ["* stage nodes held at their resting profile, phases low"]
+    for node in nodes:
+        kind, index = natural(node)
+        if kind == "s":
+            hold.append(f"vhold_{node} xpump.{node} 0 {{{stage(index, stages)}}}")
+    hold.append("* a defect across each half of every pair, {rtop} above and {rbottom} below")
+    measures = []
+    for name, top, bottom in caps:
+        if not re.match(r"m\d+$", top):
+            continue
+        mid = f"xpump.{top}"
+        other = outer(bottom, alone, "xpump.")
+        upper = bottom in nodes
+        hold.append(f"r{'top' if upper else 'bottom'}_{name} {mid} {other} {{{'rtop' if upper else 'rbottom'}}}")
+        across = f"v({other}) - v({mid})" if upper else f"v({mid})" + ("" if other == "0" else f" - v({other})")
+        measures.append(f"let across = {across}")
+        measures.append(f'echo "half_{name}_$case = $&across"')
+    if not measures:
+        raise SystemExit("gen_bench_includes: the pump has no series pair")
+    for name, a, b in BENCH_CAPS:
+        across = f"v({b}) - v({a})" if b != "0" else f"v({a})"
+        measures.append(f"let across = {across}")
+        measures.append(f'echo "half_{name}_$case = $&across"')
+    with open(f"{folder}/split_hold.inc", "w") as handle:
+        handle.write(BANNER.format(source=source))
+        handle.write("\n".join(hold) + "\n")
+    with open(f"{folder}/split_meas.inc", "w") as handle:
+        handle.write(BANNER.format(source=source))
+        handle.write("\n".join(measures) + "\n")
+
 
 if __name__ == "__main__":
     main(sys.argv)

@@ -12,6 +12,7 @@ STAGES = 13
 DIODE_W, DIODE_L = 4, 1
 OUT_W, OUT_L = 40, 0.5
 SWITCH_W, SWITCH_L = 1, 1
+LEAKER_W, LEAKER_L = 50, 0.5
 SINGLE_SIDE = 63         # 8 pF
 PAIR_SIDE = 89           # 16 pF each, 8 pF in series
 LAST_SIDE = 155          # 48 pF each, 24 pF in series
@@ -63,6 +64,13 @@ def well_size(diode_w, diode_l):
     return width, height
 
 
+def well_diode(name, well, width, height):
+    # the kit sets .option scale=1u, so diode area is in um2 and perim in um
+    return (f"{name:<6} vss   {well:<5} sky130_fd_pr__model__parasitic__diode_pd2nw "
+            f"area={width * height:.3g} perim={2 * (width + height):.3g}"
+            f"   $ own well, {width:.1f} x {height:.1f} um")
+
+
 def phase(stage):
     return "p1" if (STAGES - stage) % 2 == 0 else "p2"
 
@@ -100,7 +108,18 @@ def capacitor_lines(stage):
                  f"   $ {value} as a pair")
     lines.append(f"{'cb' + str(stage) + 'a':<6} {upper:<5} vss   {plate(side) + 'f':<7}  $ wire load")
     lines.append(f"{'cb' + str(stage) + 'b':<6} {clock:<5} vss   {plate(side) + 'f':<7}  $ wire load")
+    well_w, well_h = leaker_well()
+    lines.append(mos(f"xl{stage}a", mid, upper, upper, upper, LEAKER_W, LEAKER_L, "balances the pair"))
+    lines.append(well_diode(f"xdl{stage}a", upper, well_w, well_h))
+    lines.append(mos(f"xl{stage}b", clock, mid, mid, mid, LEAKER_W, LEAKER_L, "balances the pair"))
+    lines.append(well_diode(f"xdl{stage}b", mid, well_w, well_h))
     return lines
+
+
+def leaker_well():
+    width = LEAKER_W + 2 * WELL_MARGIN
+    height = LEAKER_L + 2 * DIFF_EXT + 2 * WELL_MARGIN + DIFF_SPACE
+    return width, height
 
 
 def stage_lines(stage):
@@ -114,10 +133,7 @@ def stage_lines(stage):
         mos(f"xd{stage}", upper, upper, lower, well, width, length, reason),
         mos(f"xa{stage}", well, upper, lower, well, SWITCH_W, SWITCH_L, "charges the well only"),
         mos(f"xb{stage}", well, lower, upper, well, SWITCH_W, SWITCH_L, "charges the well only"),
-        # the kit sets .option scale=1u, so diode area is in um2 and perim in um
-        f"{'xdw' + str(stage):<6} vss   {well:<5} sky130_fd_pr__model__parasitic__diode_pd2nw "
-        f"area={well_w * well_h:.3g} perim={2 * (well_w + well_h):.3g}"
-        f"   $ own well, {well_w:.1f} x {well_h:.1f} um",
+        well_diode(f"xdw{stage}", well, well_w, well_h),
     ]
     if output:
         return lines
@@ -133,9 +149,13 @@ def netlist():
     out += [
         "* Every diode sits in its own n-well, held at the higher of its two nodes by",
         f"* the cross-coupled pair xa/xb. Stages from s{first_pair} up use series capacitor pairs",
-        "* whose mid node joins two top plates. Bottom plates are loaded with",
-        f"* {PLATE_AF_UM2} aF/um2 to substrate (metal3 area capacitance of the kit's extraction",
-        "* rules, 12.4 aF/um2, plus fringe).",
+        "* whose mid node joins two top plates. Each half of a pair has an off",
+        "* pfet_g5v0d10v5 across it (xl, gate, source and own well on the upper",
+        "* terminal), whose drain leakage rises steeply towards 5 V and so sets the",
+        "* split, where MIM leakage alone would leave it to chance. The pair holds",
+        "* each half under 4.7 V against a 1 TOhm defect across the other at 8.6 V.",
+        f"* Bottom plates are loaded with {PLATE_AF_UM2} aF/um2 to substrate (metal3 area",
+        "* capacitance of the kit's extraction rules, 12.4 aF/um2, plus fringe).",
         "",
         ".subckt cedstore_pump rail p1 p2 store vss",
         "",
