@@ -60,8 +60,14 @@ meas tran m_t1 when v(xdut.clk)=v(mid) rise=1 td=1.2m > /dev/null
 meas tran m_t2 when v(xdut.clk)=v(mid) rise=11 td=1.2m > /dev/null
 let period = (m_t2 - m_t1) / 10
 
-* three slowest ladder constants, then the average over the last third
+* Three slowest ladder constants, then the average over the last third.
+* The run is at least 400 periods long, because the store limit's trip
+* still creeps for several milliseconds after a start 0.5 V away, and with
+* 13 stages three ladder constants are only 203 periods.
 let tend = 3 * 0.4 * pump_stages * pump_stages * period
+if tend < 400 * period
+  let tend = 400 * period
+end
 let tavg = tend * 2 / 3
 set tend_value = "$&tend"
 let vlow = vexpected - 0.5
