@@ -9,8 +9,9 @@ MAGIC   ?= magic
 CONFIG  := signoff/cedstore.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-GENERATED := spice/cedstore_pump.spice benches/pump_profile.inc benches/ratings_meas.inc \
-             benches/ratings_save.inc
+PROFILES  := benches/pump_profile.inc benches/pump_profile_core.inc benches/pump_profile_alone.inc
+SPLIT     := benches/split_hold.inc benches/split_meas.inc
+GENERATED := spice/cedstore_pump.spice $(PROFILES) $(SPLIT) benches/ratings_meas.inc benches/ratings_save.inc
 
 .PHONY: all layout sim crossings unit signoff signoff-core test clean
 
@@ -23,7 +24,7 @@ all: $(GENERATED)
 spice/cedstore_pump.spice: scripts/gen_pump.py
 	$(PYTHON) scripts/gen_pump.py $@
 
-benches/pump_profile.inc benches/ratings_meas.inc benches/ratings_save.inc &: scripts/gen_bench_includes.py spice/cedstore_pump.spice spice/cedstore_lim.spice
+$(PROFILES) $(SPLIT) benches/ratings_meas.inc benches/ratings_save.inc &: scripts/gen_bench_includes.py spice/cedstore_pump.spice spice/cedstore_lim.spice
 	$(PYTHON) scripts/gen_bench_includes.py spice/cedstore_pump.spice benches
 
 # ----------------------------------------------------------------------------

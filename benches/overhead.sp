@@ -11,6 +11,7 @@ cedstore overhead: rail current of clock, unloaded drivers, comparators and logi
 * here (about 10 fF, under 0.4 nA at 20 kHz). The phase lines carry their
 * estimated route to the edge of the driver block.
 .include spice/cedstore_drv.spice
+.include spice/cedstore_decap.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and inputs
@@ -50,6 +51,7 @@ xosc     rail run nbias clk vss              cedstore_osc
 xdrv     rail clk run p1 p2 vss              cedstore_drv
 cwp1     p1   vss 20f
 cwp2     p2   vss 20f
+xdecap   rail vss                            cedstore_decap
 xdet     rail vref rail_hi vss               cedstore_det
 xlim     rail store vref full vss            cedstore_lim
 xctrl    rail rail_hi full test_en run vss   cedstore_ctrl

@@ -7,10 +7,16 @@
     python3 scripts/gen_bench_includes.py spice/cedstore_pump.spice benches
 
 pump_profile.inc starts every pump node near its steady state for a store
-at {vst} and a rail at {vrl}, with both phases low. ratings_meas.inc, read
+at {vst} and a rail at {vrl}, with both phases low, for a testbench of the
+top cell; pump_profile_core.inc and pump_profile_alone.inc do the same for a
+testbench of cedstore_core (xcore) or of the pump alone (xpump). ratings_meas.inc, read
 inside .control, prints the highest voltage of every pump node to substrate
 and the extremes across every MIM capacitor of the pump, the limit divider
 and the bench's store; ratings_save.inc saves the nets that it reads.
+split_hold.inc holds the stage nodes of the pump alone at that profile and
+puts a defect across each half of every series pair, and split_meas.inc,
+read inside .control after an operating point, prints the voltage across
+every half and across each half of the bench's store.
 """
 
 import re
@@ -19,10 +25,14 @@ import sys
 # The core is drawn, so testbenches simulate its extracted netlist, which is
 # flat: the pump's net s1 is xpump_s1 inside the core. Paths through the top
 # cell are not renamed for the extracted core, so they are written that way.
+# Paths that start at the core's own instance are renamed by the sign-off.
 PREFIX = "xdut.xcore.xpump_"
+PROFILES = {"pump_profile.inc": PREFIX, "pump_profile_core.inc": "xcore.xpump.",
+            "pump_profile_alone.inc": "xpump."}
 PORTS = {"rail": "rail", "p1": "xdut.xcore.p1", "p2": "xdut.xcore.p2",
          "store": "store", "vss": "0"}
 BENCH_CAPS = [("xcstore1", "smid", "store"), ("xcstore2", "smid", "0")]
+ALONE_PORTS = {"rail": "rail", "p1": "p1", "p2": "p2", "store": "store", "vss": "0"}
 LIMIT_SPICE = "spice/cedstore_lim.spice"
 LIMIT_PREFIX = "xdut.xlim."
 LIMIT_PORTS = {"rail": "rail", "store": "store", "vref": "vref",
@@ -83,7 +93,7 @@ def stage(index, stages):
             f" / {stages - 1})")
 
 
-def profile(nodes, stages):
+def profile(nodes, stages, prefix):
     """.ic lines for stage nodes and wells; each well follows its upper node."""
     lines = []
     for node in nodes:
@@ -98,7 +108,7 @@ def profile(nodes, stages):
             value = stage(index, stages)
         else:
             continue
-        lines.append(f".ic v({PREFIX}{node})={{{value}}}")
+        lines.append(f".ic v({prefix}{node})={{{value}}}")
     return lines
 
 
@@ -123,14 +133,14 @@ def main(argv):
     for _, top, bottom in caps:
         if re.match(r"m\d+$", top) and bottom in nodes:
             mids[top] = bottom
-    ic = profile(nodes, stages)
-    for mid, stage_node in sorted(mids.items(), key=lambda item: natural(item[0])):
-        ic.append(f".ic v({PREFIX}{mid})={{{stage(natural(stage_node)[1], stages)} / 2}}")
-
-    with open(f"{folder}/pump_profile.inc", "w") as handle:
-        handle.write(BANNER.format(source=source))
-        handle.write(f".csparam pump_stages = {stages}\n")
-        handle.write("\n".join(ic) + "\n")
+    for name, prefix in PROFILES.items():
+        ic = profile(nodes, stages, prefix)
+        for mid, stage_node in sorted(mids.items(), key=lambda item: natural(item[0])):
+            ic.append(f".ic v({prefix}{mid})={{{stage(natural(stage_node)[1], stages)} / 2}}")
+        with open(f"{folder}/{name}", "w") as handle:
+            handle.write(BANNER.format(source=source))
+            handle.write(f".csparam pump_stages = {stages}\n")
+            handle.write("\n".join(ic) + "\n")
 
     limit_ports, limit_lines = subckt_lines(LIMIT_SPICE, "cedstore_lim")
     limit_names = dict(zip(limit_ports, [LIMIT_PORTS[port] for port in limit_ports]))
@@ -158,6 +168,43 @@ def main(argv):
     with open(f"{folder}/ratings_meas.inc", "w") as handle:
         handle.write(BANNER.format(source=f"{source} and {LIMIT_SPICE}"))
         handle.write("\n".join(measures) + "\n")
+
+    split_includes(folder, source, lines, names, nodes, stages, caps)
+
+
+def split_includes(folder, source, lines, names, nodes, stages, caps):
+    """Held stage nodes, pair defects and half measures for the split bench."""
+    alone = dict(zip(names, [ALONE_PORTS[port] for port in names]))
+    hold = ["* stage nodes held at their resting profile, phases low"]
+    for node in nodes:
+        kind, index = natural(node)
+        if kind == "s":
+            hold.append(f"vhold_{node} xpump.{node} 0 {{{stage(index, stages)}}}")
+    hold.append("* a defect across each half of every pair, {rtop} above and {rbottom} below")
+    measures = []
+    for name, top, bottom in caps:
+        if not re.match(r"m\d+$", top):
+            continue
+        mid = f"xpump.{top}"
+        other = outer(bottom, alone, "xpump.")
+        upper = bottom in nodes
+        hold.append(f"r{'top' if upper else 'bottom'}_{name} {mid} {other} {{{'rtop' if upper else 'rbottom'}}}")
+        across = f"v({other}) - v({mid})" if upper else f"v({mid})" + ("" if other == "0" else f" - v({other})")
+        measures.append(f"let across = {across}")
+        measures.append(f'echo "half_{name}_$case = $&across"')
+    if not measures:
+        raise SystemExit("gen_bench_includes: the pump has no series pair")
+    for name, a, b in BENCH_CAPS:
+        across = f"v({b}) - v({a})" if b != "0" else f"v({a})"
+        measures.append(f"let across = {across}")
+        measures.append(f'echo "half_{name}_$case = $&across"')
+    with open(f"{folder}/split_hold.inc", "w") as handle:
+        handle.write(BANNER.format(source=source))
+        handle.write("\n".join(hold) + "\n")
+    with open(f"{folder}/split_meas.inc", "w") as handle:
+        handle.write(BANNER.format(source=source))
+        handle.write("\n".join(measures) + "\n")
+
 
 if __name__ == "__main__":
     main(sys.argv)

@@ -6,5 +6,6 @@
 
 xdrv   rail clk en p1 p2 vss       cedstore_drv
 xpump  rail p1 p2 store vss        cedstore_pump
+xdecap rail vss                    cedstore_decap
 
 .ends cedstore_core
