@@ -6,6 +6,7 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 MAGIC   ?= magic
+KLAYOUT ?= klayout
 CONFIG  := signoff/cedstore.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -33,13 +34,16 @@ $(PROFILES) $(SPLIT) benches/ratings_meas.inc benches/ratings_save.inc &: script
 
 layout: build/layout/cedstore_core.gds
 
-# Magic writes its GDS only when the whole script has run.
-build/layout/cedstore_core.gds: layout/cedstore_core.tcl
+# Magic writes its GDS only when the whole script has run. Neither DRC deck
+# checks the kit's capm.10, so the MIMs are checked here and a failing GDS is
+# removed.
+build/layout/cedstore_core.gds: layout/cedstore_core.tcl layout/mim_clear.drc
 	mkdir -p build/layout
 	rm -f $@
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cedstore_core.tcl \
 		</dev/null >magic.log 2>&1
 	@test -s $@ || { grep -A8 "cedstore_core.tcl:" build/layout/magic.log; echo "layout: no GDS written" >&2; exit 1; }
+	$(KLAYOUT) -b -r layout/mim_clear.drc -rd input=$@ || { rm -f $@; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Main job: the whole circuit at the typical corner

@@ -1,23 +1,37 @@
 # ============================================================================
-# cedstore_core.tcl  draws the pump and phase drivers
+# cedstore_core.tcl  draws the pump, phase drivers and rail decoupling
 # ============================================================================
 
 # ----------------------------------------------------------------------------
 # Pump sizes (scripts/gen_pump.py), um
 # ----------------------------------------------------------------------------
 
-set stages        18
-set pair_from     9      ;# first stage whose flying capacitor is a series pair
-set single_side   63
-set pair_side     89
-set last_side     155
-set diode_w       4
-set diode_l       1
-set out_w         40
-set out_l         0.5
-set out_fingers   8
-set switch_w      1
-set switch_l      1
+set stages         13
+set pair_from      7      ;# first stage whose flying capacitor is a series pair
+set single_side    63
+set pair_side      89
+set last_side      155
+set diode_w        4
+set diode_l        1
+set out_w          40
+set out_l          0.5
+set out_fingers    8
+set switch_w       1
+set switch_l       1
+set leaker_w       50
+set leaker_l       0.5
+set leaker_fingers 10
+
+# ----------------------------------------------------------------------------
+# Rail decoupling (spice/cedstore_decap.spice), um
+# ----------------------------------------------------------------------------
+
+set decap_tiles    7
+set decap_w        500    ;# each tile's MOS capacitor
+set decap_l        20
+set decap_fingers  25
+set decap_rows     5
+set decap_side     100    ;# each tile's MIM
 
 # ----------------------------------------------------------------------------
 # Driver devices (spice/cedstore_drv.spice), um
@@ -122,6 +136,10 @@ set cap_clear     4      ;# top capacitor plate to the pump tracks
 set well_space    2.5    ;# between pump wells, over the 2 um of nwell.8
 set phase_width   3
 set phase_space   2
+set jog_gap       11     ;# between columns where the phase lines step down
+set leaker_inset  5      ;# column edge to the leakers' guard rings
+set leaker_depth  14     ;# under the lower capacitor of a pair, for its leaker
+set tile_gap      2
 
 # ----------------------------------------------------------------------------
 # Geometry
@@ -386,9 +404,10 @@ proc driver_top {y0} {
 }
 
 # Draws the drivers from their lower left corner. All ties stand right of the
-# row: clk, en and vss run down to the lower edge, rail, p1 and p2 up to the
-# upper edge. Returns the x of each net's tie and the upper edge.
-proc draw_driver {x0 y0} {
+# row: clk, en and vss run down to the ends given in floors, rail, p1 and p2
+# up to the upper edge. Returns the x of each net's tie, the upper edge and
+# the right edge.
+proc draw_driver {x0 y0 floors} {
     global driver_groups driver_caps group_gap channel_clear track_pitch tie_pitch
 
     # rows and channels
@@ -417,7 +436,7 @@ proc draw_driver {x0 y0} {
             if {[info exists ::pins($channel,$net)]} { lappend channels $channel }
         }
         switch $net {
-            clk - en - vss { tie $net $x $channels $y0 }
+            clk - en - vss { tie $net $x $channels [dict get $floors $net] }
             rail - p1 - p2 { tie $net $x $channels "" $top }
             default        { tie $net $x $channels }
         }
@@ -430,10 +449,12 @@ proc draw_driver {x0 y0} {
     # plate leaves by its contact strip and runs left below the capacitor.
     set x [expr {$x + 3}]
     set cap_y [expr {$row_y + 4}]
+    set right $x
     foreach {name side top_net bottom_net} $driver_caps {
         set shape [cap_shape $side]
         set centre [expr {$x - [dict get $shape plate_left]}]
         capacitor $side $centre $cap_y
+        set right [expr {max($right, $centre + [dict get $shape plate_right])}]
         set tie_x [dict get $exits $top_net]
         rect metal4 $tie_x [expr {$cap_y - 0.3}] [expr {$centre + [dict get $shape top_left] + 1}] [expr {$cap_y + 0.3}]
         via34 $tie_x $cap_y
@@ -448,7 +469,7 @@ proc draw_driver {x0 y0} {
 
     draw_wiring
     clear_wiring
-    return [dict merge $exits [dict create top $top]]
+    return [dict merge $exits [dict create top $top right $right]]
 }
 
 # ----------------------------------------------------------------------------
@@ -477,10 +498,12 @@ proc paired {stage} {
     return [expr {$stage >= $::pair_from}]
 }
 
-# depth of a column's capacitors below the top of its bottom plates
+# depth of a column below the top of its bottom plates, with a pair's leaker
 proc column_depth {stage} {
     set depth [expr {[side $stage] + 0.4}]
-    if {[paired $stage]} { set depth [expr {2 * $depth + $::pair_gap - 0.4}] }
+    if {[paired $stage]} {
+        set depth [expr {2 * $depth + $::pair_gap - 0.4 + $::leaker_depth}]
+    }
     return $depth
 }
 
@@ -502,6 +525,12 @@ proc stage_devices {stage} {
         $type $switch_w $switch_l 1 $well $lower $upper]
 }
 
+# a pair's leaker, gate and source on one net
+proc leaker {drain gate} {
+    global leaker_w leaker_l leaker_fingers
+    return [list pfet_g5v0d10v5 $leaker_w $leaker_l $leaker_fingers $drain $gate $gate]
+}
+
 # Width of a stage's column: its capacitor's bottom plate, or its well and
 # the high-voltage well spacing, whichever is wider
 proc column_width {stage} {
@@ -511,26 +540,100 @@ proc column_width {stage} {
     return [expr {max([side $stage] + 1.86, $well)}]
 }
 
-# x of each column's phase strap, for a pump drawn from x0
-proc strap_xs {x0} {
-    global stages column_gap
-    set xs {}
+# The phase lines step down where the next column is deeper, and their jogs
+# stand in a wider gap.
+proc gap_after {stage} {
+    global stages column_gap jog_gap
+    if {$stage < $stages && [column_depth [expr {$stage + 1}]] != [column_depth $stage]} {
+        return $jog_gap
+    }
+    return $column_gap
+}
+
+# stage and left edge of every column, for a pump drawn from x0
+proc column_places {x0} {
+    global stages
+    set places {}
     set x [expr {$x0 + 4}]
-    for {set stage 1} {$stage <= $stages} {incr stage} {
-        set centre [expr {$x + [column_width $stage] / 2.0}]
-        lappend xs [expr {$centre + [dict get [cap_shape [side $stage]] strip_x]}]
-        set x [expr {$x + [column_width $stage] + $column_gap}]
+    for {set stage 1} {$stage <= $stages + 1} {incr stage} {
+        lappend places $stage $x
+        set x [expr {$x + [column_width $stage] + [gap_after $stage]}]
+    }
+    return $places
+}
+
+# x of each column's phase strap
+proc strap_xs {x0} {
+    global stages
+    set xs {}
+    foreach {stage x} [column_places $x0] {
+        if {$stage > $stages} break
+        lappend xs [expr {$x + [column_width $stage] / 2.0 + [dict get [cap_shape [side $stage]] strip_x]}]
     }
     return $xs
 }
 
+# deepest column, with the gap and jogs left of it, over x1 to x2
+proc depth_over {x0 x1 x2} {
+    global stages
+    set depth 0
+    set left [expr {$x0 + 4}]
+    foreach {stage x} [column_places $x0] {
+        if {$stage > $stages} break
+        set right [expr {$x + [column_width $stage]}]
+        if {$right > $x1 && $left < $x2} {
+            set depth [expr {max($depth, [column_depth $stage])}]
+        }
+        set left $right
+    }
+    return $depth
+}
+
+# centre of a phase line under a column of the given depth
+proc line_y {y0 phase depth} {
+    global phase_width phase_space
+    set y [expr {$y0 - $depth - 3 - $phase_width / 2.0}]
+    if {$phase eq "p2"} { set y [expr {$y - $phase_width - $phase_space}] }
+    return $y
+}
+
+# Leaker across the lower half of a pair, under its capacitor: gate, source
+# and well on the mid node, which comes down from the top plate on metal4,
+# and drain on the phase strap.
+proc draw_lower_leaker {stage x lower_y strip_x riser_x} {
+    global channel_clear leaker_inset
+    set side [side $stage]
+    set mid m$stage
+    set clock [phase $stage]
+    set devices [leaker $clock $mid]
+    set height [lindex [group_size $devices] 1]
+    set bottom [expr {$lower_y - $side / 2.0 - 0.2}]
+    set via_y [expr {$bottom - 2}]
+    set gate_edge [expr {$via_y - 1.14}]
+    set row_y [expr {$gate_edge - $channel_clear - $height / 2.0}]
+    channel lk${stage}_gate $gate_edge 1
+    channel lk${stage}_sd [expr {$row_y - $height / 2.0 - $channel_clear}] -1
+    track lk${stage}_sd $mid 0
+    track lk${stage}_sd $clock 1
+    group $devices $mid [expr {$x + $leaker_inset}] $row_y lk${stage}_sd lk${stage}_gate
+
+    rect metal4 [expr {$riser_x - 0.5}] [expr {$via_y - 0.3}] \
+        [expr {$riser_x + 0.5}] [expr {$lower_y - [dict get [cap_shape $side] top_half] + 1}]
+    via34 $riser_x $via_y
+    tie $mid $riser_x [list lk${stage}_gate lk${stage}_sd] "" [expr {$via_y + 0.3}]
+
+    set y [track lk${stage}_sd $clock]
+    via34 $strip_x $y
+    tie $clock $strip_x [list lk${stage}_sd]
+}
+
 # Draws the pump from x0 with the bottom plates of its upper capacitors
 # hanging from y0. Wells and tracks sit above y0, capacitors below, and the
-# two phase lines under the deepest column. Returns the places that the core
-# wires to.
+# two phase lines under each column. Returns the places that the core wires
+# to.
 proc draw_pump {x0 y0} {
-    global stages column_gap pair_gap cap_clear channel_clear track_pitch
-    global phase_width phase_space
+    global stages pair_gap cap_clear channel_clear track_pitch
+    global phase_width leaker_inset
 
     # rows and channels
     set height 0
@@ -538,18 +641,10 @@ proc draw_pump {x0 y0} {
         set height [expr {max($height, [lindex [group_size [stage_devices $stage]] 1])}]
     }
     set via_y [expr {$y0 + $cap_clear}]
-    set sd_edge [expr {$via_y + 1 + 3 * $track_pitch}]
+    set sd_edge [expr {$via_y + 1 + 4 * $track_pitch}]
     set row_y [expr {$sd_edge + $channel_clear + $height / 2.0}]
     channel pump_sd $sd_edge -1
     channel pump_gate [expr {$row_y + $height / 2.0 + $channel_clear}] 1
-
-    # phase lines under the deepest column
-    set depth 0
-    for {set stage 1} {$stage <= $stages} {incr stage} {
-        set depth [expr {max($depth, [column_depth $stage])}]
-    }
-    set line_y(p1) [expr {$y0 - $depth - 3 - $phase_width / 2.0}]
-    set line_y(p2) [expr {$line_y(p1) - $phase_width - $phase_space}]
 
     # rail enters at the left
     set rail_x [expr {$x0 + 1}]
@@ -559,10 +654,11 @@ proc draw_pump {x0 y0} {
     via34 $rail_x $via_y
 
     # Stages left to right, each well over its capacitor column. Stage nodes
-    # alternate between two tracks of each channel, the well takes a third.
-    set x [expr {$x0 + 4}]
+    # alternate between two tracks of each channel, the well takes a third
+    # and a pair's mid node a fourth.
     set straps {}
-    for {set stage 1} {$stage <= $stages + 1} {incr stage} {
+    set levels {}
+    foreach {stage x} [column_places $x0] {
         set upper [node $stage]
         track pump_sd $upper [expr {$stage % 2}]
         track pump_gate $upper [expr {$stage % 2}]
@@ -596,6 +692,18 @@ proc draw_pump {x0 y0} {
                 [expr {$top_right - 3}] [expr {$upper_y - $top_half + 1}]
             rect metal4 [expr {$strip_x - 0.24}] $upper_y [expr {$strip_x + 0.24}] [expr {$via_y + 0.3}]
             set link_x $strip_x
+
+            # leaker across the upper half, in the row beside the well
+            set mid m$stage
+            track pump_sd $mid 3
+            group [leaker $mid $upper] $upper [expr {$x + $leaker_inset}] $row_y pump_sd pump_gate
+            set riser_x [expr {$centre + [dict get $shape top_left] + 1}]
+            rect metal4 [expr {$riser_x - 0.5}] [expr {$upper_y + $top_half - 1}] \
+                [expr {$riser_x + 0.5}] [expr {$via_y + 0.3}]
+            tie $mid $riser_x {pump_sd} $via_y
+            via34 $riser_x $via_y
+
+            draw_lower_leaker $stage $x $lower_y $strip_x $riser_x
         } else {
             set lower_y $upper_y
             set link_x [expr {$top_right - 1}]
@@ -605,47 +713,183 @@ proc draw_pump {x0 y0} {
         via34 $link_x $via_y
 
         # phase strap from the lower capacitor's bottom plate
-        set line $line_y([phase $stage])
+        set depth [column_depth $stage]
+        set line [line_y $y0 [phase $stage] $depth]
         rect metal4 [expr {$strip_x - 0.24}] $lower_y [expr {$strip_x + 0.24}] [expr {$line - 0.3}]
         via34 $strip_x $line
         lappend straps $strip_x
-
-        set x [expr {$x + [column_width $stage] + $column_gap}]
+        if {[llength $levels] && [lindex $levels end 0] == $depth} {
+            lset levels end 1 [expr {$x + [column_width $stage]}]
+        } else {
+            lappend levels [list $depth [expr {$x + [column_width $stage]}]]
+        }
     }
 
-    # phase lines, both over the same span
+    # Phase lines, one level for each run of equally deep columns. Each jog
+    # is the same for both lines, so both are equally long; p2 jogs first so
+    # that the lines never cross.
     set left [expr {[tcl::mathfunc::min {*}$straps] - 2}]
     set right [expr {[tcl::mathfunc::max {*}$straps] + 2}]
-    foreach phase {p1 p2} {
-        rect metal3 $left [expr {$line_y($phase) - $phase_width / 2.0}] \
-            $right [expr {$line_y($phase) + $phase_width / 2.0}]
+    set half [expr {$phase_width / 2.0}]
+    foreach phase {p1 p2} offset {8 3} {
+        set from $left
+        set above ""
+        foreach level $levels {
+            lassign $level depth edge
+            set y [line_y $y0 $phase $depth]
+            if {$above ne ""} {
+                rect metal3 $from [expr {$y - $half}] [expr {$from + $phase_width}] [expr {$above + $half}]
+            }
+            set to [expr {$level eq [lindex $levels end] ? $right : $edge + $offset + $half}]
+            rect metal3 $from [expr {$y - $half}] $to [expr {$y + $half}]
+            set from [expr {$to - $phase_width}]
+            set above $y
+        }
     }
+    set first [lindex $levels 0]
+    set jog [expr {[lindex $first 1] + 3 - $half}]
 
     draw_wiring
     clear_wiring
     return [dict create rail_x $rail_x via_y $via_y store_x $store_x store_y $row_y \
-        line_p1 $line_y(p1) line_p2 $line_y(p2)]
+        line_p1 [line_y $y0 p1 [lindex $first 0]] line_p2 [line_y $y0 p2 [lindex $first 0]] \
+        line_left $left line_right $jog]
+}
+
+# ----------------------------------------------------------------------------
+# Rail decoupling
+# ----------------------------------------------------------------------------
+
+# The kit's capm.10 keeps every edge of a MIM clear of nwell, diffusion, tap,
+# poly, li1 and metal1, and 25 fingers of 20 x 20 um are wider than a 100 um
+# plate, so each tile stands its MIM above its MOS capacitor, not over it.
+# The MOS is drawn as rows, each in its own guard ring and sharing ring edges
+# with its neighbours: one ring around 20 um fingers in several rows leaves
+# the inner diffusion over 15 um from a tap (LU.2).
+proc tile_shape {} {
+    global decap_w decap_l decap_fingers decap_rows decap_side
+    set finger [expr {$decap_w / double($decap_fingers)}]
+    set nf [expr {$decap_fingers / $decap_rows}]
+    set shape [mos_shape nfet_g5v0d10v5 $finger $decap_l $nf]
+    set pitch [dict get $shape ring_h]
+    set rows {}
+    for {set row 0} {$row < $decap_rows} {incr row} {
+        lappend rows [expr {($row - ($decap_rows - 1) / 2.0) * $pitch}]
+    }
+
+    # implant edges 0.33 um outside the rings' centre lines
+    set half_w [expr {[dict get $shape ring_w] / 2.0 + 0.33}]
+    set half_h [expr {$decap_rows * $pitch / 2.0 + 0.33}]
+    set mim [cap_shape $decap_side]
+    set width [expr {max(2 * $half_w, [dict get $mim plate_right] - [dict get $mim plate_left])}]
+    set mim_y [expr {2 * $half_h + 1.5 + $decap_side / 2.0 + 0.2}]
+    return [dict merge $shape [dict create finger $finger nf $nf rows $rows \
+        ring_x [expr {[dict get $shape ring_w] / 2.0}] width $width mos_y $half_h mim_y $mim_y \
+        height [expr {$mim_y + $decap_side / 2.0 + 0.2}]]]
+}
+
+# metal1 under a via1 on a contact strip, long along the strip, since the
+# strips are narrower than the via's landing
+proc landing {x y vertical} {
+    if {$vertical} {
+        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.3}] [expr {$x + 0.16}] [expr {$y + 0.3}]
+    } else {
+        rect metal1 [expr {$x - 0.3}] [expr {$y - 0.16}] [expr {$x + 0.3}] [expr {$y + 0.16}]
+    }
+    cut via1 0.26 $x $y
+}
+
+# Draws one tile from its lower left corner. Each row of the MOS has a vss
+# bus on metal2 over its sources, drains and ring, and a rail bus over its
+# gate contacts. A metal3 line joins the vss buses to the MIM's bottom plate,
+# another joins the rail buses to its top plate through a via onto metal4.
+proc draw_tile {x y} {
+    global decap_l decap_side
+    set tile [tile_shape]
+    set mim [cap_shape $decap_side]
+    set centre [expr {$x + [dict get $tile width] / 2.0}]
+    set mos_y [expr {$y + [dict get $tile mos_y]}]
+    set mim_y [expr {$y + [dict get $tile mim_y]}]
+    set cell [device nfet_g5v0d10v5 [list w [dict get $tile finger] l $decap_l nf [dict get $tile nf] \
+        topc 1 botc 0]]
+    capacitor $decap_side $centre $mim_y
+
+    set ring_x [dict get $tile ring_x]
+    set rail_x [expr {$centre + [dict get $mim top_left] + 0.8}]
+    set vss_x [expr {$centre + $decap_side / 2.0 - 0.5}]
+    set last_gate [expr {$centre + [lindex [dict get $tile gates] end]}]
+    set plate_bottom [expr {$mim_y - $decap_side / 2.0 - 0.2}]
+    set first ""
+    foreach offset [dict get $tile rows] {
+        set device_y [expr {$mos_y + $offset}]
+        place $cell $centre $device_y
+        set row [expr {$device_y + [dict get $tile diffusion_y]}]
+        set gate_y [expr {$device_y + [dict get $tile gate_y]}]
+        if {$first eq ""} { set first $gate_y }
+
+        # vss: sources, drains and both sides of the ring
+        rect metal2 [expr {$centre - $ring_x - 0.3}] [expr {$row - 0.3}] \
+            [expr {$centre + $ring_x + 0.3}] [expr {$row + 0.3}]
+        foreach {contact role} [dict get $tile contacts] {
+            landing [expr {$centre + $contact}] $row 1
+        }
+        foreach side {-1 1} {
+            set ring [expr {$centre + $side * $ring_x}]
+            box values [um [expr {$ring - 0.085}]] [um [expr {$row - 0.085}]] \
+                [um [expr {$ring + 0.085}]] [um [expr {$row + 0.085}]]
+            sky130::mcon_draw
+            landing $ring $row 1
+        }
+        cut via2 0.28 $vss_x $row
+
+        # rail: gate contacts
+        rect metal2 [expr {$rail_x - 0.3}] [expr {$gate_y - 0.15}] [expr {$last_gate + 0.3}] [expr {$gate_y + 0.15}]
+        foreach gate [dict get $tile gates] {
+            landing [expr {$centre + $gate}] $gate_y 0
+        }
+        cut via2 0.28 $rail_x $gate_y
+    }
+
+    # vss line into the bottom plate
+    set lowest [expr {$mos_y + [lindex [dict get $tile rows] 0] + [dict get $tile diffusion_y]}]
+    rect metal3 [expr {$vss_x - 0.3}] [expr {$lowest - 0.3}] [expr {$vss_x + 0.3}] [expr {$plate_bottom + 0.5}]
+
+    # rail line up to a via under the plate, which keeps 1.4 um from it
+    set via_y [expr {$plate_bottom - 1.7}]
+    rect metal3 [expr {$rail_x - 0.3}] [expr {$first - 0.3}] [expr {$rail_x + 0.3}] $via_y
+    via34 $rail_x $via_y
+    rect metal4 [expr {$rail_x - 0.3}] [expr {$via_y - 0.3}] [expr {$rail_x + 0.3}] \
+        [expr {$mim_y - [dict get $mim top_half] + 1}]
+    return [dict create rail_x $rail_x top_plate [expr {$mim_y + [dict get $mim top_half] - 1}]]
 }
 
 # ----------------------------------------------------------------------------
 # Core
 # ----------------------------------------------------------------------------
 
-# Drivers at the foot of the pump, their phase ties rising into the two
-# phase lines, which both span the full row.
+# Decoupling tiles along the foot, with a band above them of a vss bus on
+# metal3, joined to every bottom plate, and a rail bus on metal4. The drivers
+# sit on the band under the first columns, so their supply from the tiles is
+# short, and their phase ties rise into the first level of the phase lines.
+# The rail comes down the left edge from the pump to the band, and every
+# port but the store leaves at the left edge.
 proc draw_core {} {
-    global stages phase_width phase_space
+    global phase_width phase_space decap_tiles tile_gap
 
-    set exits [draw_driver 0 0]
+    # foot: tiles, band and the drivers' exits
+    set tile [tile_shape]
+    set tile_top [dict get $tile height]
+    set vss_bus [list [expr {$tile_top - 0.1}] [expr {$tile_top + 3}]]
+    set rail_bus [list [expr {$tile_top + 4}] [expr {$tile_top + 7}]]
+    set driver_y [expr {$tile_top + 11.5}]
+    set exit_y [dict create clk [expr {$driver_y - 1.5}] en [expr {$driver_y - 2.5}]]
+    set floors [dict create clk [expr {[dict get $exit_y clk] - 0.2}] en [expr {[dict get $exit_y en] - 0.2}] \
+        vss [expr {$tile_top + 1.5}]]
+    set exits [draw_driver 0 $driver_y $floors]
     set top [dict get $exits top]
-    set depth 0
-    for {set stage 1} {$stage <= $stages} {incr stage} {
-        set depth [expr {max($depth, [column_depth $stage])}]
-    }
-    set y0 [expr {$top + 4 + 2 * $phase_width + $phase_space + 3 + $depth}]
 
     # Shift the pump until no phase strap runs beside the phase ties.
-    set x0 -6
+    set x0 -20
     while {1} {
         set clear 1
         foreach strap [strap_xs $x0] {
@@ -656,14 +900,39 @@ proc draw_core {} {
         if {$clear} break
         set x0 [expr {$x0 + 1}]
     }
+    set rail_x [expr {$x0 + 1}]
+    set left [expr {$rail_x - 0.3}]
+    if {$left > -1} { error "the rail edge at $left runs over the drivers" }
+    set pitch [expr {[dict get $tile width] + $tile_gap}]
+    set tiles_left [expr {$left + 1}]
+    set tiles_right [expr {$tiles_left + $decap_tiles * $pitch - $tile_gap}]
+
+    # pump high enough that its phase lines clear the drivers and the band
+    set lines [expr {3 + 2 * $phase_width + $phase_space}]
+    set y0 [expr {$lines + max($top + 4 + [depth_over $x0 0 [dict get $exits right]], \
+        [lindex $rail_bus 1] + 3 + [depth_over $x0 $tiles_left $tiles_right])}]
     set pump [draw_pump $x0 $y0]
     set line_p1 [dict get $pump line_p1]
     set line_p2 [dict get $pump line_p2]
+    foreach net {p1 p2} {
+        set x [dict get $exits $net]
+        if {$x < [dict get $pump line_left] || $x > [dict get $pump line_right]} {
+            error "the $net tie at $x misses the first level of the phase lines"
+        }
+    }
 
-    # rail down the left edge and across to its tie
-    set rail_x [dict get $pump rail_x]
+    # tiles and band
+    for {set index 0} {$index < $decap_tiles} {incr index} {
+        set plates [draw_tile [expr {$tiles_left + $index * $pitch}] 0]
+        set x [dict get $plates rail_x]
+        rect metal4 [expr {$x - 0.3}] [dict get $plates top_plate] [expr {$x + 0.3}] [expr {[lindex $rail_bus 0] + 0.5}]
+    }
+    rect metal3 $left [lindex $vss_bus 0] $tiles_right [lindex $vss_bus 1]
+    rect metal4 $left [lindex $rail_bus 0] $tiles_right [lindex $rail_bus 1]
+
+    # rail down the left edge to the band, and across to the drivers' tie
     set join_y [expr {$top - 0.5}]
-    rect metal4 [expr {$rail_x - 0.3}] [expr {$join_y - 0.3}] [expr {$rail_x + 0.3}] [dict get $pump via_y]
+    rect metal4 $left [lindex $rail_bus 0] [expr {$rail_x + 0.3}] [dict get $pump via_y]
     rect metal4 [expr {$rail_x - 0.3}] [expr {$join_y - 0.3}] [dict get $exits rail] [expr {$join_y + 0.3}]
     via34 [dict get $exits rail] $join_y
 
@@ -677,12 +946,19 @@ proc draw_core {} {
     rect metal4 [expr {$x - 0.3}] $cross_y [expr {$x + 0.3}] $line_p1
     via34 $x $line_p1
 
+    # clk and en leave on metal2 under the drivers
+    foreach net {clk en} {
+        set x [dict get $exits $net]
+        set y [dict get $exit_y $net]
+        cut via2 0.28 $x $y
+        rect metal2 $left [expr {$y - 0.14}] [expr {$x + 0.2}] [expr {$y + 0.14}]
+        label_at $net metal2 [expr {$left + 0.5}] $y
+    }
+
     # ports
     label_at rail metal4 $rail_x [expr {($join_y + [dict get $pump via_y]) / 2.0}]
+    label_at vss metal3 [expr {$left + 0.5}] [expr {([lindex $vss_bus 0] + [lindex $vss_bus 1]) / 2.0}]
     label_at store metal3 [dict get $pump store_x] [dict get $pump store_y]
-    foreach net {clk en vss} {
-        label_at $net metal3 [dict get $exits $net] 0.5
-    }
 }
 
 # ----------------------------------------------------------------------------
