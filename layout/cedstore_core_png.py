@@ -18,7 +18,7 @@ import klayout.lay as lay
 
 GDS = Path("build/layout/cedstore_core.gds")
 PNG = Path("doc/cedstore_core.png")
-WIDTH, HEIGHT = 1400, 420
+WIDTH, HEIGHT = 1400, 540
 
 # cuts hide the plates at this scale
 HIDDEN = {(66, 44), (67, 44), (68, 44), (69, 44), (70, 44), (71, 44), (235, 4)}
