@@ -44,6 +44,23 @@ block given its own supply or probe. Those earlier runs are not kept.
    crowbar current on the slow ring edge. A starved first stage followed by a
    thick-oxide stage cut it to under 1 nA.
 
+1.4 Ring held at its balance point by a coarse time step
+   With en high through a 50 us rail ramp, the ring at ff_hot stayed with
+   clk high in the whole-circuit testbenches. A copy of the osc testbench
+   with en following the rail showed why. At a 1 us or 2 us maximum step the
+   ring nodes settled near 0.82-0.85 V and swung only 0.35 V peak to peak,
+   and a 5 mV or 20 mV dip on en did not move them off that state. The same
+   deck at 500 ns and 100 ns started at full swing and ran at 14.66 kHz and
+   14.67 kHz, as the ring does when en rises after the ramp. The state is
+   therefore the integrator's at a step near the ring's edge time, not a
+   state of the circuit, and no change was made to the ring. The osc
+   testbench runs at 200 ns and now has a case with en high through the fast
+   ramp (row osc_start_en_high), with a 5 mV dip on en that stands in for the
+   device noise that a transient leaves out. The whole-circuit testbenches
+   raise test_en after a slow rail ramp, so that the ring starts from its
+   parked state, as it does in a burst. Once running, the ring gives the same
+   frequency at a 1 us step (14.65 kHz at ff_hot) as at 200 ns.
+
 2. Drivers
 ==========
 
@@ -248,6 +265,17 @@ block given its own supply or probe. Those earlier runs are not kept.
    1 a diode drop below the rail and the last stage a drop above the store
    less the coupled swing, which matches the pump testbench at tt.
 
+5.11 Ratings read from the initial profile
+   The ratings testbench took the highest node and capacitor voltages over
+   the whole run, so a run in which the limit never tripped reported the
+   maxima of its own starting profile. It also raised test_en through a 50 us
+   rail ramp, the case of 1.4. The rail now ramps in 1 ms and test_en follows
+   0.2 ms later. The trips of full are counted on the saved points, the
+   extremes are read from the first trip on, and the post script prints no
+   figure unless the limit tripped at least twice. Once the limit stops the
+   pump, the harvester lifts the rail to its 1.9 V limiter, and the pump
+   restarts from there, so the raised-limit rows now run at a 1.9 V rail.
+
 5.10 One parameter for each alterparam
    ``alterparam`` sets only the first ``name=value`` of its line, so the
    divider-current run of the lim testbench kept the ramp's end value and
@@ -255,3 +283,63 @@ block given its own supply or probe. Those earlier runs are not kept.
    In the same testbench ``$&`` inside an ``if`` block was expanded before the
    block ran and left ``alterparam`` empty, so those runs stand outside any
    ``if`` and take their levels from control variables.
+
+6. Control and pins
+===================
+
+6.1 Test pin without a default
+   test_en had no path to either rail inside the IP, so an open pin could
+   float near mid-rail, where both NOR inputs of the control logic conduct.
+   In a copy of the overhead testbench with the pin open, modelled as
+   100 GOhm to mid-rail, and without a pull-down, the rail drew 894 nA at tt
+   with the pin at 0.80 V. A zero-VGS native nfet in cedstore_ctrl now sinks
+   about 0.5 nA from the pin. The same case reads 8.2 nA with the pin at
+   0.2 mV (row overhead_open, at every corner).
+
+7. Layout of the core
+=====================
+
+7.1 High-voltage to low-voltage well spacing
+   Guard-ring groups of the drivers placed 2.5 um apart left a thick-oxide
+   well 1.76 um from a thin-oxide one, against the 2.0 um of nwell.8.
+   Magic's full rules reported it and the kit's KLayout deck did not. The
+   groups are now 3.5 um apart.
+
+7.2 Tip implants of thick nfets
+   Two nfet_g5v0d10v5 on one shared guard ring left their tip implants
+   0.66 um apart, against the 0.7 um of hvntm.2. Each thick nfet of the
+   drivers now has a ring of its own.
+
+7.3 Floating gates of the output diode
+   The generator's width is per finger, but the terminal positions were
+   first computed from the total width, which left eight fingers of the
+   output diode with floating gates. LVS reported 74 pfets against 67. The
+   script now uses the finger width.
+
+7.4 No well junction in the extraction
+   Magic extracts no n-well to substrate junction, so the pump's estimated
+   well diodes had no counterpart in the layout and LVS failed on them. They
+   were removed from the schematic with the wire loads. On the schematic at
+   ff_hot the leak testbench read 0.0118 nA with them and 0.0044 nA without,
+   so the extracted leakage figure leaves out about 7.5 pA of well junction
+   leakage.
+
+7.5 Overlap capacitance across every MIM
+   Magic adds metal4 to metal3 overlap capacitance (84 aF/um2) across every
+   cap_mim_m3_1, for example 341 fF across an 8 pF flying capacitor, about
+   4 % of each. In silicon the capacitor plate shields that overlap, so the
+   extracted pump is slightly optimistic. There is no layout fix.
+
+7.6 Device cells and the thick-oxide marker
+   The generators draw each device at the cell origin, so each is drawn into
+   its own cell and placed. The layout is flattened before the GDS is
+   written, so that the thick-oxide marker covers whole merged wells.
+
+7.7 Pump nets through the top cell
+   The sign-off renames the inner nets of an extracted cell (x1.n becomes
+   x1_n) only on paths that start at that cell's own instance. The steady,
+   eff and ratings testbenches reach the pump through the top cell
+   (xdut.xcore.xpump.s1), which was left as written and stopped ngspice with
+   an .ic syntax error. scripts/gen_bench_includes.py now writes those paths
+   in the extracted form (xdut.xcore.xpump_s1), and testbenches that hold the
+   core at their own top level keep the schematic form.
