@@ -5,7 +5,8 @@
 .subckt cedstore_decap rail vss
 
 * Seven tiles, each a thick-oxide MOS capacitor with a MIM of the same
-* footprint drawn over it, about 49 pF a tile and 340 pF in all. One pump
+* footprint beside it, about 49 pF a tile and 340 pF in all. The kit's capm.10
+* keeps diffusion, poly and metal1 from under a MIM, so the two cannot stack. One pump
 * edge into an empty store draws up to about 45 pC, and with the 100 pF
 * harvester rail this keeps the step under 125 mV, half the detector window.
 * Thick oxide, because its gate leakage is negligible at the rail's 1.9 V
