@@ -343,3 +343,30 @@ block given its own supply or probe. Those earlier runs are not kept.
    an .ic syntax error. scripts/gen_bench_includes.py now writes those paths
    in the extracted form (xdut.xcore.xpump_s1), and testbenches that hold the
    core at their own top level keep the schematic form.
+
+7.8 Decoupling MIM over its MOS
+   The decoupling cell was first planned as a MIM drawn over each MOS
+   capacitor. The kit's capm.10 keeps nwell, diffusion, tap, poly, li1 and
+   metal1 from under a MIM, and five rows of 20 um fingers with their
+   contacts are wider than a 100 um plate. Neither DRC deck of the sign-off
+   checks that rule. Each tile now has its MIM beside its MOS, and
+   ``make layout`` runs a small KLayout check (layout/mim_clear.drc) that
+   fails the build if any of those layers, or metal2, lies under a MIM. It
+   reports nothing under the 29 MIMs of the core and caught a metal1 shape
+   planted under one.
+
+7.9 Latch-up in the decoupling MOS
+   One guard ring around all five rows of fingers left inner diffusion about
+   40 um from a tap. Magic's LU.2 (15 um) reported 140 errors, and the
+   KLayout deck none. Each row now has its own ring, sharing edges with its
+   neighbours.
+
+7.10 Via1 on the generators' contact strips
+   Via1 placed straight onto the 0.23 um source, drain and gate strips gave
+   4,340 via.5a and via.4a errors in Magic, and the guard-ring body contacts
+   also broke m1.6 and via.5a in KLayout. A 0.32 x 0.6 um metal1 landing now
+   sits under every such via.
+
+7.11 Via at the end of a tie
+   The clk exit via2 sat exactly at the end of its metal3 tie, which broke
+   m3.1 and m3.4. The tie now runs 0.2 um past the via.
