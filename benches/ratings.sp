@@ -39,7 +39,7 @@ vmid     mid     0       {vdd/2}
 .ic v(store)={vst} v(smid)={vst/2}
 .include benches/pump_profile.inc
 .include benches/ratings_save.inc
-.save v(full) v(mid)
+.save v(full) v(mid) v(run)
 
 * the limit divider carries 0.4 pA at ss_cold, so gmin is that of the lim
 * testbench
@@ -55,8 +55,12 @@ tran 1u 10m
 
 * Rising edges of full are counted on the saved points, so no measure can
 * fail. Extremes are read from the first trip on, since before it the pump
-* nodes still carry the initial profile. The post script prints no figure
-* unless the limit tripped at least twice.
+* nodes still carry the initial profile. Where the pump cannot reach the
+* limit at the corner's rail, they are read over the second half of the run,
+* and the post script accepts that only if run stayed high and the store fell
+* over that half, so the pump was pumping and the store started above what
+* it can hold. Otherwise the post script prints no figure unless the limit
+* tripped at least twice.
 let high = v(full) gt v(mid)
 let points = length(high)
 let last = points - 1
@@ -65,10 +69,23 @@ let rises = high[1,$&last] gt high[0,$&before_last]
 let trips = floor(mean(rises) * length(rises) + 0.5)
 let later = time[1,$&last]
 let first_trip = vecmin(later * rises + 1 * (1 - rises))
-echo "trips = $&trips"
 let first_trip_ms = 1e3 * first_trip
+echo "trips = $&trips"
 echo "first_trip_ms = $&first_trip_ms"
+
+let tend = time[$&last]
+let second_half = time ge tend / 2
+let run_low = (v(run) lt v(mid)) * second_half
+let run_low_points = floor(mean(run_low) * points + 0.5)
+let store_half = vecmax(v(store) * second_half * (time le tend / 2 + 10e-6))
+let store_fall_mv = 1e3 * (store_half - v(store)[$&last])
+echo "run_low_points = $&run_low_points"
+echo "store_fall_mv = $&store_fall_mv"
+
 let window = time ge first_trip
+if trips < 2
+  let window = second_half
+end
 
 .include benches/ratings_meas.inc
 .endc

@@ -272,7 +272,11 @@ block given its own supply or probe. Those earlier runs are not kept.
    rail ramp, the case of 1.4. The rail now ramps in 1 ms and test_en follows
    0.2 ms later. The trips of full are counted on the saved points, the
    extremes are read from the first trip on, and the post script prints no
-   figure unless the limit tripped at least twice. Once the limit stops the
+   figure unless the limit tripped at least twice. The 13-stage pump cannot
+   reach the limit at ss_cold on its 1.40 V rail, so there the extremes are
+   read over the second half of the run, and the post script accepts that
+   only where run stayed high and the store fell over that half (125 mV at
+   ss_cold), so that the store started above anything the pump holds. Once the limit stops the
    pump, the harvester lifts the rail to its 1.9 V limiter, and the pump
    restarts from there, so the raised-limit rows now run at a 1.9 V rail.
 

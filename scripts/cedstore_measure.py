@@ -346,13 +346,28 @@ def post_bursts(folder):
         print(f"{name} = {value:.6g}")
 
 
-def enough_trips(trips, least=2):
-    """Ratings mean something only once the pump has reached the limit."""
-    if trips != int(trips) or trips < 0:
-        raise MeasureError(f"trip count is not a count: {trips}")
-    if trips < least:
-        raise MeasureError(f"the limit tripped {int(trips)} times, fewer than {least}")
-    return int(trips)
+def count(value, name):
+    if value != int(value) or value < 0:
+        raise MeasureError(f"{name} is not a count: {value}")
+    return int(value)
+
+
+def ratings_basis(trips, run_low_points, store_fall_mv, least=2):
+    """Why the extremes of a ratings run can be trusted, or MeasureError.
+
+    Either the limit tripped at least twice, or it never tripped while run
+    stayed high and the store fell over the second half, so the pump was
+    running and cannot reach the limit at this rail.
+    """
+    trips = count(trips, "trip count")
+    run_low_points = count(run_low_points, "run-low count")
+    if trips >= least:
+        return "limit"
+    if trips == 0 and run_low_points == 0 and store_fall_mv > 0:
+        return "below the limit"
+    raise MeasureError(f"the limit tripped {trips} times, fewer than {least}, "
+                       f"with run low at {run_low_points} points and the store "
+                       f"falling {store_fall_mv:.3g} mV over the second half")
 
 
 def post_ratings(folder, include="benches/ratings_meas.inc"):
@@ -361,7 +376,9 @@ def post_ratings(folder, include="benches/ratings_meas.inc"):
     with open(include) as handle:
         names = declared_measures(handle.read())
     log = read_log(folder)
-    enough_trips(read_figures(log, ["trips"])["trips"])
+    basis = read_figures(log, ["trips", "run_low_points", "store_fall_mv"])
+    held = ratings_basis(basis["trips"], basis["run_low_points"], basis["store_fall_mv"])
+    print(f"ratings read with the store held at {held}")
     figures = ratings(read_measures(log, names))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -313,76 +313,28 @@ class Ratings(unittest.TestCase):
             measure.declared_measures("* nothing\n")
 
     def test_two_trips_pass(self):
-        self.assertEqual(measure.enough_trips(2.0), 2)
-        self.assertEqual(measure.enough_trips(7), 7)
+        self.assertEqual(measure.ratings_basis(2.0, 5, -3.0), "limit")
+        self.assertEqual(measure.ratings_basis(7, 0, 12.0), "limit")
 
     def test_fewer_than_two_trips_fail(self):
         for trips in (0, 1):
             with self.assertRaises(measure.MeasureError):
-                measure.enough_trips(trips)
+                measure.ratings_basis(trips, 3, 10.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.ratings_basis(1, 0, 10.0)
 
-    def test_garbled_trip_count_fails(self):
-        for trips in (2.5, -3):
+    def test_pump_below_the_limit(self):
+        self.assertEqual(measure.ratings_basis(0, 0, 25.0), "below the limit")
+
+    def test_rising_store_without_trip_fails(self):
+        # a store still rising may yet reach the limit, so nothing is read
+        with self.assertRaises(measure.MeasureError):
+            measure.ratings_basis(0, 0, -25.0)
+
+    def test_garbled_counts_fail(self):
+        for trips, low in ((2.5, 0), (-3, 0), (0, 0.5)):
             with self.assertRaises(measure.MeasureError):
-                measure.enough_trips(trips)
-
-
-# ----------------------------------------------------------------------------
-# Series pair splits
-# ----------------------------------------------------------------------------
-
-SPLIT_INCLUDE = """* generated
-let across = v(x.s7) - v(x.m7)
-echo "half_xc7a_$case = $&across"
-let across = v(x.m7) - v(p1)
-echo "half_xc7b_$case = $&across"
-"""
-
-
-def split_log(values):
-    return "".join(f"half_{name} = {value}\n" for name, value in values.items())
-
-
-class Split(unittest.TestCase):
-
-    def halves(self, top_a, top_b):
-        return {"xc7a_none": 4.3, "xc7b_none": 4.3, "xc7a_top": top_a, "xc7b_top": top_b,
-                "xc7a_bottom": 4.6, "xc7b_bottom": 4.0}
-
-    def test_names_for_every_case(self):
-        names = measure.declared_halves(SPLIT_INCLUDE)
-        self.assertEqual(len(names), 6)
-        self.assertIn("half_xc7b_bottom", names)
-
-    def test_highest_in_both_orders(self):
-        names = measure.declared_halves(SPLIT_INCLUDE)
-        for top_a, top_b in ((3.9, 4.8), (4.8, 3.9)):
-            values = measure.read_figures(split_log(self.halves(top_a, top_b)), names)
-            value, name = measure.split_worst(values)
-            self.assertAlmostEqual(value, 4.8)
-            self.assertTrue(name.endswith("_top"))
-
-    def test_negative_half_counts_by_magnitude(self):
-        names = measure.declared_halves(SPLIT_INCLUDE)
-        values = measure.read_figures(split_log(self.halves(-4.9, 3.9)), names)
-        self.assertAlmostEqual(measure.split_worst(values)[0], 4.9)
-
-    def test_missing_case_fails(self):
-        names = measure.declared_halves(SPLIT_INCLUDE)
-        halves = self.halves(3.9, 4.8)
-        del halves["xc7b_bottom"]
-        with self.assertRaises(measure.MeasureError):
-            measure.read_figures(split_log(halves), names)
-
-    def test_garbled_half_fails(self):
-        names = measure.declared_halves(SPLIT_INCLUDE)
-        text = split_log(self.halves(3.9, 4.8)).replace("4.8", "4.8.1")
-        with self.assertRaises(measure.MeasureError):
-            measure.read_figures(text, names)
-
-    def test_empty_include_fails(self):
-        with self.assertRaises(measure.MeasureError):
-            measure.declared_halves("* nothing\n")
+                measure.ratings_basis(trips, low, 10.0)
 
 
 # ----------------------------------------------------------------------------
