@@ -34,6 +34,10 @@ ren    enx    en     10k
 * Clock source and drivers
 * ----------------------------------------------------------------------------
 
+* The drivers are drawn inside cedstore_core, so their schematic is included
+* here where they stand alone.
+.include spice/cedstore_drv.spice
+
 xbias  rail   nbias  0      cedstore_bias
 xosc   rail   en     nbias  clk    0      cedstore_osc
 xdrv   rail   clk    en     p1     p2     0      cedstore_drv
