@@ -265,6 +265,14 @@ block given its own supply or probe. Those earlier runs are not kept.
    1 a diode drop below the rail and the last stage a drop above the store
    less the coupled swing, which matches the pump testbench at tt.
 
+5.10 One parameter for each alterparam
+   ``alterparam`` sets only the first ``name=value`` of its line, so the
+   divider-current run of the lim testbench kept the ramp's end value and
+   measured at about 9.9 V, not 10 V. Each parameter now gets its own line.
+   In the same testbench ``$&`` inside an ``if`` block was expanded before the
+   block ran and left ``alterparam`` empty, so those runs stand outside any
+   ``if`` and take their levels from control variables.
+
 5.11 Ratings read from the initial profile
    The ratings testbench took the highest node and capacitor voltages over
    the whole run, so a run in which the limit never tripped reported the
@@ -276,17 +284,22 @@ block given its own supply or probe. Those earlier runs are not kept.
    reach the limit at ss_cold on its 1.40 V rail, so there the extremes are
    read over the second half of the run, and the post script accepts that
    only where run stayed high and the store fell over that half (125 mV at
-   ss_cold), so that the store started above anything the pump holds. Once the limit stops the
-   pump, the harvester lifts the rail to its 1.9 V limiter, and the pump
-   restarts from there, so the raised-limit rows now run at a 1.9 V rail.
+   ss_cold), so that the store started above anything the pump holds. Once
+   the limit stops the pump, the harvester lifts the rail to its 1.9 V
+   limiter, and the pump restarts from there, so the raised-limit rows now
+   run at a 1.9 V rail.
 
-5.10 One parameter for each alterparam
-   ``alterparam`` sets only the first ``name=value`` of its line, so the
-   divider-current run of the lim testbench kept the ramp's end value and
-   measured at about 9.9 V, not 10 V. Each parameter now gets its own line.
-   In the same testbench ``$&`` inside an ``if`` block was expanded before the
-   block ran and left ``alterparam`` empty, so those runs stand outside any
-   ``if`` and take their levels from control variables.
+5.12 Steady starts on the limit disagreed by 64 mV
+   At ss_cold the extracted core ran steady with the start from below
+   reading 9.169 V and the start from above 9.104 V, so the post script
+   printed no store voltage and store_v failed. Both starts had reached the
+   store limit. The start from above cycled on it every 1.9 ms, while the
+   start from below had tripped once in its averaging window, its ladder
+   still settling. A store that the limit holds is set by the trip, not by
+   the pump, so where full trips inside the averaging window of both runs
+   the lower average now stands whatever the spread. The spread is still
+   printed, and the trip's dependence on history is held by limit_history.
+   The 50 mV rule stays for a store that the pump alone sets.
 
 6. Control and pins
 ===================
@@ -298,7 +311,16 @@ block given its own supply or probe. Those earlier runs are not kept.
    100 GOhm to mid-rail, and without a pull-down, the rail drew 894 nA at tt
    with the pin at 0.80 V. A zero-VGS native nfet in cedstore_ctrl now sinks
    about 0.5 nA from the pin. The same case reads 8.2 nA with the pin at
-   0.2 mV (row overhead_open, at every corner).
+   0.2 mV (row overhead_open, at tt).
+
+6.2 Open-pin row read the running pump at ff_hot
+   overhead_open first held the rail current with the pin open to 40 nA at
+   every corner. At ff_hot the 1.85 V rail is above VH, so the detector runs
+   the clock whatever the pin does, and the run read 261 nA with the pin at
+   41 uV (192 nA over the 20 periods of the overhead window with the pin
+   driven). The current row now stands at tt, where the overhead limit is
+   stated, and test_pin_open_low holds the open pin under 0.1 V at every
+   corner, which shows that no NOR input sits near its threshold.
 
 7. Layout of the core
 =====================

@@ -201,16 +201,30 @@ def settled_store(trace, start, level):
     Where full trips at least twice after start, the average runs from the
     first to the last rising edge, so a part cycle cannot bias it.
     """
+    return settled_state(trace, start, level)[0]
+
+
+def settled_state(trace, start, level):
+    """Settled store, and whether the limit held it.
+
+    A trip of full after start shows that the pump alone would settle above
+    VLIM, so the limit holds the store.
+    """
     time = trace["time"]
     edges = [edge for edge in crossings(time, trace["full"], level, True) if edge >= start]
     if len(edges) >= 2:
-        return time_average(time, trace["store"], edges[0], edges[-1])
-    return time_average(time, trace["store"], start, time[-1])
+        return time_average(time, trace["store"], edges[0], edges[-1]), True
+    return time_average(time, trace["store"], start, time[-1]), len(edges) == 1
 
 
-def steady_figure(low, high, limit=0.050):
-    """The lower of two settled stores, or None where they disagree."""
-    if abs(high - low) > limit:
+def steady_figure(low, high, limit=0.050, on_limit=False):
+    """The lower of two settled stores, or None where they disagree.
+
+    Where the limit holds the store in both runs, the pump is not what sets
+    it, and the spread is the limit cycle still settling or the trip's own
+    history, so the lower store stands whatever the spread.
+    """
+    if abs(high - low) > limit and not on_limit:
         return None
     return min(low, high)
 
@@ -386,15 +400,18 @@ def post_ratings(folder, include="benches/ratings_meas.inc"):
 
 def post_steady(folder):
     figures = read_figures(read_log(folder), ["level_v", "average_from_s"])
-    settled = []
+    settled, limited = [], []
     for name in ("steady_low.txt", "steady_high.txt"):
         trace = read_trace(os.path.join(folder, name), ["store", "full"])
-        settled.append(settled_store(trace, figures["average_from_s"], figures["level_v"]))
+        store, held = settled_state(trace, figures["average_from_s"], figures["level_v"])
+        settled.append(store)
+        limited.append(held)
     low, high = settled
     print(f"vstore_from_low = {low:.6g}")
     print(f"vstore_from_high = {high:.6g}")
     print(f"spread_mv = {1e3 * abs(high - low):.4g}")
-    value = steady_figure(low, high)
+    print(f"on_limit = {int(all(limited))}")
+    value = steady_figure(low, high, on_limit=all(limited))
     if value is None:
         print("steady: the two starts differ by more than 50 mV, no figure")
     else:

@@ -214,6 +214,20 @@ class Steady(unittest.TestCase):
         self.assertIsNone(measure.steady_figure(9.10, 9.33))
         self.assertIsNone(measure.steady_figure(9.33, 9.10))
 
+    def test_disagreement_on_the_limit_gives_lower(self):
+        self.assertEqual(measure.steady_figure(9.17, 9.10, on_limit=True), 9.10)
+        self.assertEqual(measure.steady_figure(9.10, 9.17, on_limit=True), 9.10)
+
+    def test_limit_held_only_with_a_trip_in_the_window(self):
+        held = measure.settled_state(sawtooth(9.0, 9.5, 1e-3, 10.3e-3), 2e-3, 0.8)
+        self.assertTrue(held[1])
+        time = [index * 1e-4 for index in range(101)]
+        ramp = {"time": time, "store": [7.0 + t for t in time], "full": [0.0] * 101}
+        self.assertFalse(measure.settled_state(ramp, 5e-3, 0.8)[1])
+        one_trip = dict(ramp, full=[1.6 if t > 8e-3 else 0.0 for t in time])
+        self.assertTrue(measure.settled_state(one_trip, 5e-3, 0.8)[1])
+        self.assertFalse(measure.settled_state(one_trip, 9e-3, 0.8)[1])
+
     def test_window_outside_trace_fails(self):
         with self.assertRaises(measure.MeasureError):
             measure.time_average([0.0, 1.0], [1.0, 1.0], 0.5, 2.0)
