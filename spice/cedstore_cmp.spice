@@ -14,15 +14,16 @@ xtail2 tail   vss    vss   vss  sky130_fd_pr__nfet_05v0_nvt w=1    l=4 ad=0.29 a
 
 * Rail-step kick. A falling rail pulls the kick node below vss through the
 * capacitor, and the wide low-threshold device then adds a burst of tail
-* current (about 0.5 pC for a 0.3 V step at every corner) that decays over
-* tens of microseconds. The capacitor was doubled to 1.6 pF so that the kick
-* still lifts x fast through the load of the regenerative capacitor below.
+* current that decays over tens of microseconds. The capacitor is 5 pF, so a
+* burst falling at 10 V/ms keeps about 50 nA in the tail and slews x within a
+* few microseconds of the crossing (1.6 pF left 6 to 8 us, 60 to 80 mV of
+* rail).
 * The native diode pins the node at vss between steps, and the reset holds it
 * there while the output is low.
 xkick  tail   vss    kick  vss  sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xkrst  kick   kick   vss   vss  sky130_fd_pr__nfet_05v0_nvt w=1    l=4 ad=0.29 as=0.29 pd=2.58  ps=2.58
 xkoff  kick   flip   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
-xck    kick   rail   sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xck    kick   rail   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * pair of two devices a side, 28 um2 for a 3-sigma offset under 5 mV, low
 * threshold for tail headroom at a 0.5 V input
@@ -54,7 +55,7 @@ xsink  y      vss    vss   vss  sky130_fd_pr__nfet_05v0_nvt w=1    l=4 ad=0.29 a
 * Kicked pull-down of y, armed only while the output is high. A rail step
 * drives the drain node below vss, and the pull then supplies the falling
 * edge of y that the half-nanoamp sink would take tens of microseconds to
-* give. The 2.6 pF keeps it near 5 nA ten microseconds after the step at
+* give. The 5 pF keeps it near 10 nA ten microseconds after the step at
 * ss_cold. Both kick nodes are held at vss while the output is low, because
 * rail sag during a slow rising edge of y would otherwise charge them and pull
 * y straight back down as the output rises, and each such toggle of the
@@ -63,15 +64,16 @@ xarm   y      out    arm   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5 ad=0.29
 xdrop  arm    vss    drain vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
 xdrst  drain  drain  vss   vss  sky130_fd_pr__nfet_05v0_nvt w=1    l=4 ad=0.29 as=0.29 pd=2.58  ps=2.58
 xdoff  drain  flip   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
-xcd    drain  rail   sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+xcd    drain  rail   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * Regenerative capacitor. When the kicked pull-down flips the output, x can
 * still sit at the clamp, and the gain device would then lift y back over the
 * Schmitt threshold as the pull-down disarms, so rail_hi would fall and rise
 * again within a microsecond. The rising flip lifts x by about 0.5 V through
-* the 20 fF, which turns the gain device off until the input stage has caught
-* up. The falling flip on a rising edge pushes x the same way the input does.
-xcx    x      flip   sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+* the 10 fF, which turns the gain device off until the input stage has caught
+* up. Every femtofarad here slows x on a burst, and 10 fF still holds off the
+* rebound. The falling flip on a rising edge pushes x the same way the input does.
+xcx    x      flip   sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25
 
 * ----------------------------------------------------------------------------
 * Regenerative output
@@ -109,8 +111,8 @@ cw7    kick   vss  2f   $ wire load
 cw8    drain  vss  2f   $ wire load
 cw9    arm    vss  1f   $ wire load
 
-* MIM bottom plates at 0.12 fF/um2, 2080 um2 facing the rail and 10 um2 on flip
-cw10   rail   vss  250f $ wire load
+* MIM bottom plates at 0.12 fF/um2, 5000 um2 facing the rail and 5 um2 on flip
+cw10   rail   vss  600f $ wire load
 cw11   flip   vss  1f   $ wire load
 
 .ends cedstore_cmp
