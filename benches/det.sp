@@ -74,7 +74,10 @@ xload  rail_hi 0 0 0 rail rail runlogic sky130_fd_sc_hd__nor2_1
 .control
 set num_threads=1
 save v(supply) v(rail_hi)
-tran 2u 38m
+
+* At a 2 us step the 10 V/ms fall moves 20 mV a step, and vl_fast moved by
+* up to 30 mV with small netlist changes, so the step is 1 us.
+tran 1u 38m
 
 * Edges of rail_hi are judged at 0.7 V so every corner's rail can reach it.
 * The rail is read at the source side of rrail because the switching current

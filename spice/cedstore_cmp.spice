@@ -12,6 +12,18 @@
 xtail1 tail   vss    vss   vss  sky130_fd_pr__nfet_05v0_nvt w=1    l=4 ad=0.29 as=0.29 pd=2.58  ps=2.58
 xtail2 tail   vss    vss   vss  sky130_fd_pr__nfet_05v0_nvt w=1    l=4 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
+* Rail-rise kick. A rising rail drives 5 pF times its slope into the native
+* diode, and the native mirror copies it into the tail, about 10 nA at the
+* harvester's 2 V/ms. The zero-VGS tail alone carries under 0.3 nA at ss_cold,
+* which let the rail pass VH by more than 130 mV before x had slewed. Natives
+* because the node rests at vss and must conduct from there, where a
+* low-threshold diode left a 0.3 V dead band. The mirror adds one tail unit at
+* rest. The kick is held off while the output is high.
+xcl    lift   rail   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xld    lift   lift   vss   vss  sky130_fd_pr__nfet_05v0_nvt w=1    l=4 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xlm    tail   lift   vss   vss  sky130_fd_pr__nfet_05v0_nvt w=1    l=4 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xlo    lift   out    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
+
 * Rail-step kick. A falling rail pulls the kick node below vss through the
 * capacitor, and the wide low-threshold device then adds a burst of tail
 * current that decays over tens of microseconds. The capacitor is 5 pF, so a
@@ -39,8 +51,10 @@ xout   x      mirror rail  rail sky130_fd_pr__pfet_01v8     w=5    l=8 ad=1.45 a
 * Native follower from the reference holds x near 0.4 V while the output is
 * high. Without it x sinks onto the tail, the starved inp side passes almost
 * none of a kick, and a rail step ending 70 mV above the threshold still
-* brings the output low.
-xclamp rail   inn    x     vss  sky130_fd_pr__nfet_05v0_nvt w=1    l=4 ad=0.29 as=0.29 pd=2.58  ps=2.58
+* brings the output low. It is wide and short because the kicked tail pulled
+* x well below vref at ff_hot through a 1/4 clamp, and x then had 0.35 V to
+* climb on a burst.
+xclamp rail   inn    x     vss  sky130_fd_pr__nfet_05v0_nvt w=4    l=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * ----------------------------------------------------------------------------
 * Gain stage
@@ -87,10 +101,12 @@ xsp2   flip  y     upper rail  sky130_fd_pr__pfet_01v8     w=0.42 l=1 ad=0.12 as
 xsn2   flip  y     lower vss   sky130_fd_pr__nfet_01v8     w=0.42 l=4 ad=0.12 as=0.12 pd=1.42  ps=1.42
 xsn1   lower y     vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=4 ad=0.12 as=0.12 pd=1.42  ps=1.42
 
-* feedback devices set the hysteresis of the output stage, the long pfet
-* keeps the falling threshold of y high
+* Feedback devices set the hysteresis of the output stage, and the long pfet
+* keeps the falling threshold of y high. The nfet is long because with y
+* part way up it and the lower inverter nfet carried microamps, which dipped
+* the rail through its source impedance and held the comparator at VH.
 xfp    vss   flip  upper rail  sky130_fd_pr__pfet_01v8     w=0.42 l=4 ad=0.12 as=0.12 pd=1.42  ps=1.42
-xfn    rail  flip  lower vss   sky130_fd_pr__nfet_01v8     w=0.42 l=1 ad=0.12 as=0.12 pd=1.42  ps=1.42
+xfn    rail  flip  lower vss   sky130_fd_pr__nfet_01v8     w=0.42 l=8 ad=0.12 as=0.12 pd=1.42  ps=1.42
 
 * Output inverter. Below about 0.7 V of rail the native sink holds y low, so
 * an even number of inversions keeps out low until the input stage runs.
@@ -110,9 +126,10 @@ cw6    out    vss  3f   $ wire load
 cw7    kick   vss  2f   $ wire load
 cw8    drain  vss  2f   $ wire load
 cw9    arm    vss  1f   $ wire load
+cw12   lift   vss  2f   $ wire load
 
-* MIM bottom plates at 0.12 fF/um2, 5000 um2 facing the rail and 5 um2 on flip
-cw10   rail   vss  600f $ wire load
+* MIM bottom plates at 0.12 fF/um2, 7500 um2 facing the rail and 5 um2 on flip
+cw10   rail   vss  900f $ wire load
 cw11   flip   vss  1f   $ wire load
 
 .ends cedstore_cmp
