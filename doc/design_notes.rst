@@ -182,6 +182,119 @@ block given its own supply or probe. Those earlier runs are not kept.
    ramps the rail in 1 ms, as a harvester does. The fast power-up case is not
    mended in the detector.
 
+3.12 Rail slopes and the comparator delay budget
+   The detector sees the rail move far faster than the 20 mV/ms of the
+   threshold ramps. Near VH the harvester's 300 nA, less about 90 nA into its
+   20 MOhm shunt, lifts the bare 100 pF rail at about 2 V/ms. With the 340 pF
+   of decoupling in the core the rise is nearer 0.5 V/ms, so 2 V/ms is the
+   harder case. In a burst one pump edge into an empty store draws up to
+   45 pC, which steps the 440 pF rail by about 100 mV. Edges come every half
+   clock period, 12.5 us at the 40 kHz top of the clock range, so a burst
+   pulls the rail down at up to 8.2 V/ms, or 7.5 V/ms with the harvester's
+   current added back. The det testbench rises at 2 V/ms through VH and falls
+   at 10 V/ms through VL, and the rows vh_fast and vl_fast hold both readings
+   in the specification's windows at every corner.
+
+   The comparator delay moves VH up by the rise rate times the delay and VL
+   down by the fall rate times the delay. The slowest slow-ramp readings at
+   the corners leave 80 mV under the top of the VH window and 43 mV over the
+   bottom of the VL window. Mismatch takes about 52 mV and 42 mV of those at
+   three sigma (det with 30 samples at tt), so the delay is budgeted as
+   follows.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Edge
+        - Slope
+        - Margin at the corners
+        - Delay budget
+        - Delay budget with mismatch
+      * - rising through VH
+        - 2 V/ms
+        - 80 mV
+        - 40 us
+        - 14 us
+      * - falling through VL
+        - 10 V/ms
+        - 43 mV
+        - 4.3 us
+        - 0.1 us
+
+   The falling budget with mismatch is not met, and no row claims it. The
+   rows vh_fast and vl_fast hold the corners. In 30 mismatch samples at tt
+   (``signoff sim signoff/cedstore.toml det --corner tt``) vh_fast lies in
+   1.738-1.804 V and vl_fast in 1.445-1.502 V, with sample 26 the only one
+   below 1.45 V. The slow readings there are VH 1.732-1.796 V and VL
+   1.458-1.518 V, with no rebound.
+
+3.13 Thresholds moved by a fast rail
+   The first comparator read VH at 1.857 V at tt on the 2 V/ms rise, and at
+   ss_cold rail_hi rose only after the rail had stopped at 1.90 V. On the
+   10 V/ms fall it read VL at 1.425 V at tt, 1.444 V at ss_cold and 1.417 V
+   at ff_hot. On the rise x must fall about 0.8 V from the rail before the
+   gain device turns on, and it follows the rising rail through its own
+   capacitance, while the zero-VGS tail carries under 0.3 nA at ss_cold. On
+   the fall x must climb from its clamp to the gain device's turn-off, and
+   the 1.6 pF kick left that to 6-8 us. The comparator now has a rail-rise
+   kick, a 5 pF MIM into a native diode whose native mirror adds the
+   capacitor's current to the tail, about 10 nA at 2 V/ms. The fall kick and
+   the armed pull-down of the gain node each have 5 pF, the regenerative
+   capacitor is 10 fF and the clamp is a 4/1 native. The figures are below,
+   from ``signoff sim signoff/cedstore.toml det --corner C`` at a 1 us step
+   and from a copy of the testbench at 0.5 us. The rise kick's mirror adds
+   one tail unit at rest, and the comparator draws 3.5 nA at tt (cmp
+   testbench), against 2.4 nA before and the 4 nA share of the limit
+   comparator. The overhead testbench reads 15.7 nA at tt.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - VH
+        - vh_fast (0.5 us)
+        - VL
+        - vl_fast (0.5 us)
+        - delay on the fall
+      * - tt
+        - 1.770 V
+        - 1.778 V (1.779 V)
+        - 1.493 V
+        - 1.478 V (1.478 V)
+        - 1.5 us
+      * - ss_cold
+        - 1.757 V
+        - 1.784 V (1.784 V)
+        - 1.500 V
+        - 1.481 V (1.480 V)
+        - 2.0 us
+      * - ff_hot
+        - 1.769 V
+        - 1.767 V (1.767 V)
+        - 1.498 V
+        - 1.454 V (1.455 V)
+        - 4.4 us
+
+   At ff_hot the tap itself lags the falling rail by about 9 mV, because at
+   the low capacitor corner the fixed gate and well loads on tap 7 weigh more
+   against its MIM divider. A larger trim capacitor moved tt and ss_cold and
+   left ff_hot within 1 mV, so it was not kept. With a low-threshold diode in
+   the rise kick the node rested below vss after a slow fall and the first
+   0.3 V of a rise gave no kick, and the native pair has no such dead band.
+   With the rise kick in place the slow VH rose from 1.763 V to 1.791 V at tt
+   until the stall of 3.14 was cured.
+
+3.14 Comparator held at VH by its own crowbar
+   With the gain node part way up, the Schmitt's lower nfet and its 0.42/1
+   feedback nfet drew 1-3.5 uA from the rail. Through the 10 kOhm of the det
+   testbench that dipped the rail by 14-35 mV, the tap fell back under vref
+   and the comparator sat at its threshold with the gain node at mid-rail for
+   0.3 ms at tt in the first cut and for more than 1 ms with the rise kick,
+   while the source rose by a further 30 mV. On a harvester rail the same
+   current would exceed the harvester's own. The feedback nfet is now 0.42/8,
+   and the slow VH is 1.770 V at tt, 1.757 V at ss_cold and 1.769 V at
+   ff_hot.
+
 4. Pump
 =======
 
@@ -279,6 +392,12 @@ block given its own supply or probe. Those earlier runs are not kept.
    ss_cold), so that the store started above anything the pump holds. Once the limit stops the
    pump, the harvester lifts the rail to its 1.9 V limiter, and the pump
    restarts from there, so the raised-limit rows now run at a 1.9 V rail.
+
+5.12 Fast det sections at a coarse step
+   At a 2 us maximum step the 10 V/ms fall of the det testbench moves 20 mV a
+   step, and vl_fast moved by up to 31 mV between netlists that differed in
+   one device (1.449 V at 2 us and 1.480 V at 1 us at ss_cold). The testbench
+   now runs at 1 us, and its figures agree within 1 mV with a copy at 0.5 us.
 
 5.10 One parameter for each alterparam
    ``alterparam`` sets only the first ``name=value`` of its line, so the
