@@ -71,9 +71,23 @@ rvref  vrefsrc vref 1meg
 xdet   rail vref rail_hi 0 cedstore_det
 xload  rail_hi 0 0 0 rail rail runlogic sky130_fd_sc_hd__nor2_1
 
+* ----------------------------------------------------------------------------
+* Fast power-up
+* ----------------------------------------------------------------------------
+
+* A second detector on its own rail and reference, ramped from 0 to 1.6 V in
+* 50 us and held there, below VH at every corner, so its rail_hi must never
+* assert.
+vpower powersupply 0 pwl(0 0 50u 1.6 38m 1.6)
+rpower powersupply powerrail 10k
+vvrefp vrefpsrc 0 0.5
+rvrefp vrefpsrc vrefp 1meg
+xdetp  powerrail vrefp powerhi 0 cedstore_det
+xloadp powerhi 0 0 0 powerrail powerrail powerlogic sky130_fd_sc_hd__nor2_1
+
 .control
 set num_threads=1
-save v(supply) v(rail_hi)
+save v(supply) v(rail_hi) v(powerrail) v(powerhi)
 
 * At a 2 us step the 10 V/ms fall moves 20 mV a step, and vl_fast moved by
 * up to 30 mV with small netlist changes, so the step is 1 us.
@@ -155,6 +169,16 @@ if hi_before > 0.88 and t_release > 28.2e-3 and t_release < 28.5e-3
   print release_deep_us
 else
   echo "no release after the step to 1.40 V"
+end
+
+* the power-up detector must stay released once its rail has reached 1.6 V
+let power_end = -1
+meas tran power_end find v(powerrail) at=37.9m > /dev/null
+if power_end > 1.55
+  let powerup_asserts = vecmax(v(powerhi)) gt 0.8
+  print powerup_asserts
+else
+  echo "power-up rail did not reach 1.6 V"
 end
 
 * Rebounds after the last step, counted as rising edges of rail_hi on the

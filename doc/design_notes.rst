@@ -179,8 +179,16 @@ block given its own supply or probe. Those earlier runs are not kept.
    A rail ramped from 0 to 1.6 V in 50 us left rail_hi asserted at ss_cold,
    although the rail never reached VH, so the static current of the efficiency
    testbench included a running pump (1.45 uA). The efficiency testbench now
-   ramps the rail in 1 ms, as a harvester does. The fast power-up case is not
-   mended in the detector.
+   ramps the rail in 1 ms, as a harvester does. With the rail decoupling now
+   in the core, a copy of the efficiency testbench with the 50 us ramp at
+   ss_cold and a 1.6 V rail keeps rail_hi released throughout, both with the
+   comparator as it stood before 3.13 and with the present one (static
+   current 3.5 nA and 3.8 nA), so the case no longer shows there. The det
+   testbench now ramps a second detector on its own rail from 0 to 1.6 V in
+   50 us and counts any assertion (row det_power_up). None is seen at tt,
+   ss_cold or ff_hot. That detector alone stayed released with the earlier
+   comparator as well, so the row guards the block and does not reproduce
+   the whole-circuit case.
 
 3.12 Rail slopes and the comparator delay budget
    The detector sees the rail move far faster than the 20 mV/ms of the
@@ -258,10 +266,10 @@ block given its own supply or probe. Those earlier runs are not kept.
         - delay on the fall
       * - tt
         - 1.770 V
-        - 1.778 V (1.779 V)
+        - 1.779 V (1.779 V)
         - 1.493 V
-        - 1.478 V (1.478 V)
-        - 1.5 us
+        - 1.480 V (1.478 V)
+        - 1.3 us
       * - ss_cold
         - 1.757 V
         - 1.784 V (1.784 V)
