@@ -140,6 +140,26 @@ end
 set trip_fall_ref = "$&fall_ref"
 
 * ----------------------------------------------------------------------------
+* Charge from empty
+* ----------------------------------------------------------------------------
+
+* The store rises from 0 V to 0.25 V past the slow-ramp trip in about 0.2 s,
+* as the pump fills an empty 100 pF store. Each well junction then takes its
+* charge from 0 V, about a quarter more than its capacitance at the trip
+* would give, and the picoamp stack cannot make up the difference in time.
+let vend = $center + 0.25
+let rate_empty = vend/0.2
+alterparam vstart=0
+alterparam vmid=0
+alterparam vstop=$&vend
+alterparam rate=$&rate_empty
+reset
+tran 200u 202m
+let empty = -1
+meas tran empty find v(store) when v(full)=0.7 rise=1 > /dev/null
+set trip_empty = "$&empty"
+
+* ----------------------------------------------------------------------------
 * Divider current
 * ----------------------------------------------------------------------------
 
@@ -181,6 +201,17 @@ if slow > 0
     print history_mv
   else
     echo "lim history trip missed"
+  end
+end
+
+* first trip after a charge from empty, against the slow ramp
+if slow > 0
+  let empty = $trip_empty
+  if empty > 0
+    let empty_mv = 1000*(empty - slow)
+    print empty_mv
+  else
+    echo "lim trip from empty missed"
   end
 end
 

@@ -303,6 +303,65 @@ block given its own supply or probe. Those earlier runs are not kept.
    and the slow VH is 1.770 V at tt, 1.757 V at ss_cold and 1.769 V at
    ff_hot.
 
+3.15 First trip after a charge from empty (open)
+   The feeds of the limit divider were sized from the well junctions'
+   capacitance at the bias of a 9.25 V store. A junction charged from 0 V
+   takes 8 % (node 1) to 29 % (node 36) more charge than that capacitance
+   gives, so after a charge from empty the tap lags and the first trip comes
+   late. The lim testbench now ramps the store from 0 V to 0.25 V past the
+   slow-ramp trip in 0.2 s, the pace of the pump into an empty 100 pF store,
+   and prints the first trip less the slow-ramp trip (row first_trip, within
+   50 mV). With the feeds for the capacitance it read 183 mV at tt and
+   101 mV at ss_cold, so a store charged from empty at ss_cold would have
+   stopped at 9.50 V, the limit of the vlim_rated row.
+
+   Each junction load was then counted part of the way from its capacitance
+   to its charge over its bias, and the feeds resized. The table gives the
+   first-trip error and the history figure for each fraction, at ss_cold from
+   a copy of the testbench with a 1.6 V rail except where marked.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Fraction
+        - first trip, tt
+        - first trip, ss_cold
+        - history, tt
+        - history, ss_cold
+      * - 0 (capacitance)
+        - 183 mV
+        - 101 mV (1.40 V rail)
+        - 4.9 mV
+        - 52 mV (1.40 V rail)
+      * - 0.25 (now)
+        - 122 mV
+        - -5 mV (1.40 V rail)
+        - 8.7 mV
+        - 61 mV (1.40 V rail)
+      * - 0.5
+        - 74 mV
+        - -91 mV
+        - 20 mV
+        - 37 mV
+      * - 1 (charge)
+        - -40 mV
+        - -251 mV
+        - 45 mV
+        - not read
+
+   At ss_cold the 0.4 pA stack cannot move the nodes in 0.2 s, so the
+   capacitors alone set the tap and the error falls by about 4 mV for each
+   percent of the fraction. At tt it falls by about 2 mV a percent and stays
+   120 mV later than at ss_cold at any one fraction. The stack there is fast
+   enough to pull the nodes toward its own distribution during the ramp,
+   which is the likely cause, and it has not been traced. The windows that
+   meet 50 mV (0.14-0.38 at ss_cold, above 0.61 at tt) do not overlap, so no
+   sizing of linear feeds meets the row at both corners. The quarter keeps
+   the first trip at ss_cold exact and the history at tt met, and the first
+   trip is now 9.37 V at tt and 9.38 V at ss_cold. The row stands in the
+   pending list. At ff_hot the stack follows the store and the first trip is
+   1.8 mV from the slow ramp.
+
 4. Pump
 =======
 

@@ -322,49 +322,57 @@ xe37_8  n36    n36   m37_7  store sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12
 * above and node 1 from node 10, so no MIM sees more than 18/37 of the store
 * (4.9 V at 10 V). Each feed is sized so that node k moves by k/37 of the
 * store. It carries k times the node's own load plus the share of every node
-* it passes on, divided by its own voltage ratio. The loads are the pd2nw well junction at its
-* bias with a 9.25 V store (24 fF at node 1 falling to 12 fF at node 36 at
-* tt), the comparator input at tap 2 (60 fF) and the wire load at node 20.
+* it passes on, divided by its own voltage ratio. The loads are the comparator
+* input at tap 2 (60 fF), the wire load at node 20 and the pd2nw well
+* junction at tt. Its capacitance at the bias of a 9.25 V store is 24 fF at
+* node 1 falling to 12 fF at node 36, and the charge it takes from 0 V to that
+* bias, divided by the bias, is 8 % to 29 % more. Each junction load is
+* counted a quarter of the way from the first figure to the second. Sized for
+* the capacitance, the first trip after a charge from empty came 101 mV late
+* at ss_cold, where the 0.4 pA stack is too slow to help and the capacitors
+* alone set the tap. Sized for the charge, it came 251 mV early there and the
+* trip after a 0.5 V move shifted by 45 mV at tt. The quarter puts the first
+* trip at ss_cold within 6 mV and keeps the history at tt under 10 mV.
 * The element capacitances lie between neighbouring nodes and are equal in
 * every element, so they need no feed. Node 1 hangs from node 10 because its
 * 1.3 fF share from node 19 is below the smallest MIM. Bottom plates (c1)
 * face the upper node.
-xcf1   n1    n10   sky130_fd_pr__cap_mim_m3_1 w=1.01 l=1.01
-xcf2   n2    n20   sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
-xcf3   n3    n21   sky130_fd_pr__cap_mim_m3_1 w=1.17 l=1.17
-xcf4   n4    n22   sky130_fd_pr__cap_mim_m3_1 w=1.34 l=1.34
-xcf5   n5    n23   sky130_fd_pr__cap_mim_m3_1 w=1.48 l=1.48
-xcf6   n6    n24   sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-xcf7   n7    n25   sky130_fd_pr__cap_mim_m3_1 w=1.71 l=1.71
-xcf8   n8    n26   sky130_fd_pr__cap_mim_m3_1 w=1.81 l=1.81
-xcf9   n9    n27   sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
-xcf10  n10   n28   sky130_fd_pr__cap_mim_m3_1 w=2.13 l=2.13
-xcf11  n11   n29   sky130_fd_pr__cap_mim_m3_1 w=2.06 l=2.06
-xcf12  n12   n30   sky130_fd_pr__cap_mim_m3_1 w=2.13 l=2.13
-xcf13  n13   n31   sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-xcf14  n14   n32   sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27
-xcf15  n15   n33   sky130_fd_pr__cap_mim_m3_1 w=2.34 l=2.34
-xcf16  n16   n34   sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-xcf17  n17   n35   sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
-xcf18  n18   n36   sky130_fd_pr__cap_mim_m3_1 w=2.51 l=2.51
-xcs19  n19   store sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57
-xcs20  n20   store sky130_fd_pr__cap_mim_m3_1 w=11.21 l=11.21
-xcs21  n21   store sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
-xcs22  n22   store sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-xcs23  n23   store sky130_fd_pr__cap_mim_m3_1 w=3.64 l=3.64
-xcs24  n24   store sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcs25  n25   store sky130_fd_pr__cap_mim_m3_1 w=4.18 l=4.18
-xcs26  n26   store sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49
-xcs27  n27   store sky130_fd_pr__cap_mim_m3_1 w=4.83 l=4.83
-xcs28  n28   store sky130_fd_pr__cap_mim_m3_1 w=5.34 l=5.34
-xcs29  n29   store sky130_fd_pr__cap_mim_m3_1 w=5.67 l=5.67
-xcs30  n30   store sky130_fd_pr__cap_mim_m3_1 w=6.19 l=6.19
-xcs31  n31   store sky130_fd_pr__cap_mim_m3_1 w=6.83 l=6.83
-xcs32  n32   store sky130_fd_pr__cap_mim_m3_1 w=7.63 l=7.63
-xcs33  n33   store sky130_fd_pr__cap_mim_m3_1 w=8.69 l=8.69
-xcs34  n34   store sky130_fd_pr__cap_mim_m3_1 w=10.22 l=10.22
-xcs35  n35   store sky130_fd_pr__cap_mim_m3_1 w=12.75 l=12.75
-xcs36  n36   store sky130_fd_pr__cap_mim_m3_1 w=18.37 l=18.37
+xcf1   n1    n10   sky130_fd_pr__cap_mim_m3_1 w=1.02 l=1.02
+xcf2   n2    n20   sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
+xcf3   n3    n21   sky130_fd_pr__cap_mim_m3_1 w=1.19 l=1.19
+xcf4   n4    n22   sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcf5   n5    n23   sky130_fd_pr__cap_mim_m3_1 w=1.51 l=1.51
+xcf6   n6    n24   sky130_fd_pr__cap_mim_m3_1 w=1.64 l=1.64
+xcf7   n7    n25   sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75
+xcf8   n8    n26   sky130_fd_pr__cap_mim_m3_1 w=1.86 l=1.86
+xcf9   n9    n27   sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xcf10  n10   n28   sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+xcf11  n11   n29   sky130_fd_pr__cap_mim_m3_1 w=2.13 l=2.13
+xcf12  n12   n30   sky130_fd_pr__cap_mim_m3_1 w=2.20 l=2.20
+xcf13  n13   n31   sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28
+xcf14  n14   n32   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+xcf15  n15   n33   sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42
+xcf16  n16   n34   sky130_fd_pr__cap_mim_m3_1 w=2.48 l=2.48
+xcf17  n17   n35   sky130_fd_pr__cap_mim_m3_1 w=2.54 l=2.54
+xcf18  n18   n36   sky130_fd_pr__cap_mim_m3_1 w=2.60 l=2.60
+xcs19  n19   store sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
+xcs20  n20   store sky130_fd_pr__cap_mim_m3_1 w=11.24 l=11.24
+xcs21  n21   store sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26
+xcs22  n22   store sky130_fd_pr__cap_mim_m3_1 w=3.50 l=3.50
+xcs23  n23   store sky130_fd_pr__cap_mim_m3_1 w=3.76 l=3.76
+xcs24  n24   store sky130_fd_pr__cap_mim_m3_1 w=4.03 l=4.03
+xcs25  n25   store sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xcs26  n26   store sky130_fd_pr__cap_mim_m3_1 w=4.64 l=4.64
+xcs27  n27   store sky130_fd_pr__cap_mim_m3_1 w=5.00 l=5.00
+xcs28  n28   store sky130_fd_pr__cap_mim_m3_1 w=5.52 l=5.52
+xcs29  n29   store sky130_fd_pr__cap_mim_m3_1 w=5.86 l=5.86
+xcs30  n30   store sky130_fd_pr__cap_mim_m3_1 w=6.40 l=6.40
+xcs31  n31   store sky130_fd_pr__cap_mim_m3_1 w=7.06 l=7.06
+xcs32  n32   store sky130_fd_pr__cap_mim_m3_1 w=7.89 l=7.89
+xcs33  n33   store sky130_fd_pr__cap_mim_m3_1 w=8.99 l=8.99
+xcs34  n34   store sky130_fd_pr__cap_mim_m3_1 w=10.58 l=10.58
+xcs35  n35   store sky130_fd_pr__cap_mim_m3_1 w=13.20 l=13.20
+xcs36  n36   store sky130_fd_pr__cap_mim_m3_1 w=19.00 l=19.00
 
 * Tap 2 is also held by a divider of ten 207 fF units from node 20 (1 up, 9
 * down), so its ratio rests on MIM matching rather than on the well estimate.

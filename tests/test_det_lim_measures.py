@@ -45,10 +45,14 @@ STEP_LAST = 37.5e-3      # step to 1.30 V
 
 
 class DetBench(unittest.TestCase):
-    cells = ("xdet", "xload")
+    cells = ("xdet", "xload", "xdetp", "xloadp")
 
-    def case(self, edges):
-        return run_deck("det.sp", self.cells, [pwl("vthi", "rail_hi", pulses(edges))])
+    def case(self, edges, power_edges=(), power_load=None):
+        sources = [pwl("vthi", "rail_hi", pulses(edges)),
+                   pwl("vphi", "powerhi", pulses(power_edges))]
+        if power_load:
+            sources.append(f"rpowerload powerrail 0 {power_load}")
+        return run_deck("det.sp", self.cells, sources)
 
     def normal(self, release=12e-6, deep=3e-6, last=5e-6):
         return [RISE_SLOW, FALL_SLOW, RISE_FAST, FALL_FAST,
@@ -113,6 +117,21 @@ class DetBench(unittest.TestCase):
         for name in ("vh", "vl", "hyst_mv", "delay_fall_us", "vh_fast", "vl_fast", "rebounds"):
             self.assertNotIn(name, figures)
 
+    def test_power_up_released(self):
+        figures = self.case(self.normal())
+        self.assertEqual(figures["powerup_asserts"], 0)
+
+    def test_power_up_asserted(self):
+        # a 50 us assertion 1 ms after the power-up ramp counts
+        figures = self.case(self.normal(), power_edges=[1e-3, 1.05e-3])
+        self.assertEqual(figures["powerup_asserts"], 1)
+
+    def test_power_up_rail_short(self):
+        # the power-up rail held at half its level gives no figure
+        figures = self.case(self.normal(), power_load="10k")
+        self.assertNotIn("powerup_asserts", figures)
+        self.assertIn("vh", figures)
+
     def test_late_fast_rise(self):
         # the rise after the 2 V/ms section ended gives no fast threshold
         edges = self.normal()
@@ -151,6 +170,17 @@ class LimBench(unittest.TestCase):
         self.assertAlmostEqual(figures["vlim"], 9.3, delta=0.002)
         self.assertAlmostEqual(figures["idiv_na"], 0.5, delta=0.01)
 
+    def test_first_trip_known_answer(self):
+        figures = self.case(["rdiv store 0 20g"])
+        self.assertAlmostEqual(figures["empty_mv"], 0.0, delta=0.5)
+
+    def test_first_trip_lagging(self):
+        # a 0.5 ms lag puts the 47.8 V/s trip from empty 22.6 mV above the
+        # 2.5 V/s trip, and the 25 V/s trip still agrees within 50 mV
+        figures = self.case([], lag=0.5e-3)
+        self.assertIn("vlim", figures)
+        self.assertAlmostEqual(figures["empty_mv"], 22.6, delta=1.0)
+
     def test_current_into_store(self):
         figures = self.case(["idiv 0 store dc 0.3n"])
         self.assertAlmostEqual(figures["idiv_na"], -0.3, delta=0.01)
@@ -167,6 +197,7 @@ class LimBench(unittest.TestCase):
     def test_no_trip(self):
         figures = self.case([], limit=12.0)
         self.assertNotIn("vlim", figures)
+        self.assertNotIn("empty_mv", figures)
 
 
 if __name__ == "__main__":
