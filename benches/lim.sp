@@ -6,8 +6,10 @@ cedstore_lim store limit, trip history and divider current
 .include spice/cedstore_lim.spice
 
 * The stack carries picoamps, so the default gmin of 1 pA/V across every
-* junction would hide the well leakage of the divider. It is lowered here.
-.option gmin=1e-16
+* junction would hide the well leakage of the divider. It is lowered here to
+* 1e-18 S, because at ss_cold the stack carries 0.4 pA and 1e-16 S at each
+* node still moved VLIM there by 180 mV.
+.option gmin=1e-18
 
 * ----------------------------------------------------------------------------
 * Supplies

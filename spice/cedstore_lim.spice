@@ -327,52 +327,51 @@ xe37_8  n36    n36   m37_7  store sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12
 * junction at tt. Its capacitance at the bias of a 9.25 V store is 24 fF at
 * node 1 falling to 12 fF at node 36, and the charge it takes from 0 V to that
 * bias, divided by the bias, is 8 % to 29 % more. Each junction load is
-* counted a quarter of the way from the first figure to the second. Sized for
-* the capacitance, the first trip after a charge from empty came 101 mV late
-* at ss_cold, where the 0.4 pA stack is too slow to help and the capacitors
-* alone set the tap. Sized for the charge, it came 251 mV early there and the
-* trip after a 0.5 V move shifted by 45 mV at tt. The quarter puts the first
-* trip at ss_cold within 6 mV and keeps the history at tt under 10 mV.
+* counted 40 % of the way from the first figure to the second. Sized for the
+* capacitance, the first trip after a charge from empty came 183 mV late at
+* tt. Sized for the charge, it came 40 mV early, but the trip after a 0.5 V
+* move then shifted by 45 mV. The 40 % is about the most that keeps that
+* shift at tt under 20 mV.
 * The element capacitances lie between neighbouring nodes and are equal in
 * every element, so they need no feed. Node 1 hangs from node 10 because its
 * 1.3 fF share from node 19 is below the smallest MIM. Bottom plates (c1)
 * face the upper node.
 xcf1   n1    n10   sky130_fd_pr__cap_mim_m3_1 w=1.02 l=1.02
 xcf2   n2    n20   sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
-xcf3   n3    n21   sky130_fd_pr__cap_mim_m3_1 w=1.19 l=1.19
-xcf4   n4    n22   sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcf5   n5    n23   sky130_fd_pr__cap_mim_m3_1 w=1.51 l=1.51
-xcf6   n6    n24   sky130_fd_pr__cap_mim_m3_1 w=1.64 l=1.64
-xcf7   n7    n25   sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75
-xcf8   n8    n26   sky130_fd_pr__cap_mim_m3_1 w=1.86 l=1.86
-xcf9   n9    n27   sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xcf10  n10   n28   sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
-xcf11  n11   n29   sky130_fd_pr__cap_mim_m3_1 w=2.13 l=2.13
-xcf12  n12   n30   sky130_fd_pr__cap_mim_m3_1 w=2.20 l=2.20
-xcf13  n13   n31   sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28
-xcf14  n14   n32   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-xcf15  n15   n33   sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42
-xcf16  n16   n34   sky130_fd_pr__cap_mim_m3_1 w=2.48 l=2.48
-xcf17  n17   n35   sky130_fd_pr__cap_mim_m3_1 w=2.54 l=2.54
-xcf18  n18   n36   sky130_fd_pr__cap_mim_m3_1 w=2.60 l=2.60
-xcs19  n19   store sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
-xcs20  n20   store sky130_fd_pr__cap_mim_m3_1 w=11.24 l=11.24
-xcs21  n21   store sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26
-xcs22  n22   store sky130_fd_pr__cap_mim_m3_1 w=3.50 l=3.50
-xcs23  n23   store sky130_fd_pr__cap_mim_m3_1 w=3.76 l=3.76
-xcs24  n24   store sky130_fd_pr__cap_mim_m3_1 w=4.03 l=4.03
-xcs25  n25   store sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xcs26  n26   store sky130_fd_pr__cap_mim_m3_1 w=4.64 l=4.64
-xcs27  n27   store sky130_fd_pr__cap_mim_m3_1 w=5.00 l=5.00
-xcs28  n28   store sky130_fd_pr__cap_mim_m3_1 w=5.52 l=5.52
-xcs29  n29   store sky130_fd_pr__cap_mim_m3_1 w=5.86 l=5.86
-xcs30  n30   store sky130_fd_pr__cap_mim_m3_1 w=6.40 l=6.40
-xcs31  n31   store sky130_fd_pr__cap_mim_m3_1 w=7.06 l=7.06
-xcs32  n32   store sky130_fd_pr__cap_mim_m3_1 w=7.89 l=7.89
-xcs33  n33   store sky130_fd_pr__cap_mim_m3_1 w=8.99 l=8.99
-xcs34  n34   store sky130_fd_pr__cap_mim_m3_1 w=10.58 l=10.58
-xcs35  n35   store sky130_fd_pr__cap_mim_m3_1 w=13.20 l=13.20
-xcs36  n36   store sky130_fd_pr__cap_mim_m3_1 w=19.00 l=19.00
+xcf3   n3    n21   sky130_fd_pr__cap_mim_m3_1 w=1.20 l=1.20
+xcf4   n4    n22   sky130_fd_pr__cap_mim_m3_1 w=1.38 l=1.38
+xcf5   n5    n23   sky130_fd_pr__cap_mim_m3_1 w=1.53 l=1.53
+xcf6   n6    n24   sky130_fd_pr__cap_mim_m3_1 w=1.66 l=1.66
+xcf7   n7    n25   sky130_fd_pr__cap_mim_m3_1 w=1.78 l=1.78
+xcf8   n8    n26   sky130_fd_pr__cap_mim_m3_1 w=1.88 l=1.88
+xcf9   n9    n27   sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xcf10  n10   n28   sky130_fd_pr__cap_mim_m3_1 w=2.22 l=2.22
+xcf11  n11   n29   sky130_fd_pr__cap_mim_m3_1 w=2.16 l=2.16
+xcf12  n12   n30   sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xcf13  n13   n31   sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
+xcf14  n14   n32   sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39
+xcf15  n15   n33   sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
+xcf16  n16   n34   sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xcf17  n17   n35   sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
+xcf18  n18   n36   sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xcs19  n19   store sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
+xcs20  n20   store sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25
+xcs21  n21   store sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31
+xcs22  n22   store sky130_fd_pr__cap_mim_m3_1 w=3.56 l=3.56
+xcs23  n23   store sky130_fd_pr__cap_mim_m3_1 w=3.83 l=3.83
+xcs24  n24   store sky130_fd_pr__cap_mim_m3_1 w=4.10 l=4.10
+xcs25  n25   store sky130_fd_pr__cap_mim_m3_1 w=4.40 l=4.40
+xcs26  n26   store sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xcs27  n27   store sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09
+xcs28  n28   store sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
+xcs29  n29   store sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xcs30  n30   store sky130_fd_pr__cap_mim_m3_1 w=6.52 l=6.52
+xcs31  n31   store sky130_fd_pr__cap_mim_m3_1 w=7.19 l=7.19
+xcs32  n32   store sky130_fd_pr__cap_mim_m3_1 w=8.04 l=8.04
+xcs33  n33   store sky130_fd_pr__cap_mim_m3_1 w=9.16 l=9.16
+xcs34  n34   store sky130_fd_pr__cap_mim_m3_1 w=10.78 l=10.78
+xcs35  n35   store sky130_fd_pr__cap_mim_m3_1 w=13.45 l=13.45
+xcs36  n36   store sky130_fd_pr__cap_mim_m3_1 w=19.37 l=19.37
 
 * Tap 2 is also held by a divider of ten 207 fF units from node 20 (1 up, 9
 * down), so its ratio rests on MIM matching rather than on the well estimate.
