@@ -311,14 +311,13 @@ block given its own supply or probe. Those earlier runs are not kept.
    late. The lim testbench now ramps the store from 0 V to 0.25 V past the
    slow-ramp trip in 0.2 s, the pace of the pump into an empty 100 pF store,
    and prints the first trip less the slow-ramp trip (row first_trip, within
-   50 mV). With the feeds for the capacitance it read 183 mV at tt and
-   101 mV at ss_cold, so a store charged from empty at ss_cold would have
-   stopped at 9.50 V, the limit of the vlim_rated row.
+   50 mV). With the feeds for the capacitance it read 183 mV at tt.
 
    Each junction load was then counted part of the way from its capacitance
    to its charge over its bias, and the feeds resized. The table gives the
-   first-trip error and the history figure for each fraction, at ss_cold from
-   a copy of the testbench with a 1.6 V rail except where marked.
+   first-trip error and the history figure for each fraction, from copies of
+   the lim testbench at gmin 1e-18 S (3.16). The tt figures at the fractions
+   0 and 0.5 are at 1e-16 S, which moves them by under 5 mV.
 
    .. list-table::
       :header-rows: 1
@@ -330,37 +329,50 @@ block given its own supply or probe. Those earlier runs are not kept.
         - history, ss_cold
       * - 0 (capacitance)
         - 183 mV
-        - 101 mV (1.40 V rail)
+        - not read
         - 4.9 mV
-        - 52 mV (1.40 V rail)
-      * - 0.25 (now)
-        - 122 mV
-        - -5 mV (1.40 V rail)
-        - 8.7 mV
-        - 61 mV (1.40 V rail)
+        - not read
+      * - 0.25
+        - 126 mV
+        - 183 mV
+        - 9.3 mV
+        - 76 mV
+      * - 0.4 (now)
+        - 97 mV
+        - 127 mV
+        - 15.9 mV
+        - 31 mV (44 mV at half step)
       * - 0.5
         - 74 mV
-        - -91 mV
-        - 20 mV
-        - 37 mV
+        - not read
+        - 20.2 mV
+        - not read
       * - 1 (charge)
         - -40 mV
-        - -251 mV
+        - -81 mV
         - 45 mV
-        - not read
+        - 57 mV
 
-   At ss_cold the 0.4 pA stack cannot move the nodes in 0.2 s, so the
-   capacitors alone set the tap and the error falls by about 4 mV for each
-   percent of the fraction. At tt it falls by about 2 mV a percent and stays
-   120 mV later than at ss_cold at any one fraction. The stack there is fast
-   enough to pull the nodes toward its own distribution during the ramp,
-   which is the likely cause, and it has not been traced. The windows that
-   meet 50 mV (0.14-0.38 at ss_cold, above 0.61 at tt) do not overlap, so no
-   sizing of linear feeds meets the row at both corners. The quarter keeps
-   the first trip at ss_cold exact and the history at tt met, and the first
-   trip is now 9.37 V at tt and 9.38 V at ss_cold. The row stands in the
-   pending list. At ff_hot the stack follows the store and the first trip is
-   1.8 mV from the slow ramp.
+   The first trip meets 50 mV at tt only above a fraction of about 0.6,
+   where the trip after a 0.5 V move near the limit shifts by more than the
+   20 mV of the limit_history row, which tt meets today. No sizing of linear
+   feeds meets both rows, because the same MIMs must serve a small move about
+   9.25 V and a charge from 0 V, and the junctions differ between the two.
+   The 40 % is about the most that keeps the history at tt under 20 mV. The
+   first trip is then 9.34 V at tt and 9.34 V at ss_cold, under the 9.5 V of
+   the vlim_rated row, and 1.8 mV from the slow ramp at ff_hot, where the
+   stack follows the store. The row stands in the pending list.
+
+3.16 Simulator gmin at ss_cold
+   At ss_cold the limit stack carries 0.4 pA at a 10 V store, while gmin at
+   1e-16 S puts up to 0.9 pA across each well junction. In copies of the lim
+   testbench at ss_cold VLIM read 9.390 V at 1e-16 S, 9.194 V at 1e-17 S and
+   9.207 V at 1e-18 S, and the first-trip figure moved from -5 mV to 183 mV.
+   At tt, where the stack carries 27 pA, the figures moved by under 5 mV. The
+   lim testbench now runs at 1e-18 S. The earlier ss_cold figures of 3.6 and
+   5.6 were read at 1e-16 S. The history figure at ss_cold also moves with
+   the time step (31 mV at the testbench's steps and 44 mV at half of each),
+   so it is known to about 15 mV there.
 
 4. Pump
 =======
