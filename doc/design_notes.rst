@@ -248,7 +248,7 @@ block given its own supply or probe. Those earlier runs are not kept.
    kick, a 5 pF MIM into a native diode whose native mirror adds the
    capacitor's current to the tail, about 10 nA at 2 V/ms. The fall kick and
    the armed pull-down of the gain node each have 5 pF, the regenerative
-   capacitor is 10 fF and the clamp is a 4/1 native. The figures are below,
+   capacitor is 10 fF and the native clamp is four units wide. The figures are below,
    from ``signoff sim signoff/cedstore.toml det --corner C`` at a 1 us step
    and from a copy of the testbench at 0.5 us. The rise kick's mirror adds
    one tail unit at rest, and the comparator draws 3.5 nA at tt (cmp
@@ -266,24 +266,29 @@ block given its own supply or probe. Those earlier runs are not kept.
         - delay on the fall
       * - tt
         - 1.770 V
-        - 1.779 V (1.779 V)
+        - 1.777 V (1.779 V)
         - 1.493 V
-        - 1.480 V (1.478 V)
-        - 1.3 us
+        - 1.473 V (1.473 V)
+        - 2.0 us
       * - ss_cold
         - 1.757 V
         - 1.784 V (1.784 V)
         - 1.500 V
-        - 1.481 V (1.480 V)
-        - 2.0 us
+        - 1.477 V (1.476 V)
+        - 2.2 us
       * - ff_hot
         - 1.769 V
         - 1.767 V (1.767 V)
         - 1.498 V
-        - 1.454 V (1.455 V)
-        - 4.4 us
+        - 1.4498 V (1.448 V)
+        - 4.8 us
 
-   At ff_hot the tap itself lags the falling rail by about 9 mV, because at
+   VL on the fall misses the window at ff_hot by 0.2 mV, and 2 mV at the half
+   step, so vl_fast stands in the pending list. A 4/1 clamp read 1.454 V
+   there, but it held x at 0.52 V and the comparator no longer switched at a
+   1.3 V rail (cmp testbench at tt), so the 4/4 clamp was kept. The burst
+   estimate above is 8.2 V/ms, and the testbench's 10 V/ms is kept as it
+   stands. At ff_hot the tap itself lags the falling rail by about 9 mV, because at
    the low capacitor corner the fixed gate and well loads on tap 7 weigh more
    against its MIM divider. A larger trim capacitor moved tt and ss_cold and
    left ff_hot within 1 mV, so it was not kept. With a low-threshold diode in

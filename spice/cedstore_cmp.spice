@@ -51,10 +51,12 @@ xout   x      mirror rail  rail sky130_fd_pr__pfet_01v8     w=5    l=8 ad=1.45 a
 * Native follower from the reference holds x near 0.4 V while the output is
 * high. Without it x sinks onto the tail, the starved inp side passes almost
 * none of a kick, and a rail step ending 70 mV above the threshold still
-* brings the output low. It is wide and short because the kicked tail pulled
-* x well below vref at ff_hot through a 1/4 clamp, and x then had 0.35 V to
-* climb on a burst.
-xclamp rail   inn    x     vss  sky130_fd_pr__nfet_05v0_nvt w=4    l=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+* brings the output low. It is four units wide because the kicked tail
+* pulled x well below vref at ff_hot through one unit, and x then had 0.35 V
+* to climb on a burst. A short 4/1 clamp gained 4 mV more on that climb but
+* held x at 0.52 V, and the comparator then stopped switching at a 1.3 V
+* rail.
+xclamp rail   inn    x     vss  sky130_fd_pr__nfet_05v0_nvt w=4    l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * ----------------------------------------------------------------------------
 * Gain stage
