@@ -15,7 +15,8 @@ cedstore_det thresholds on slow and fast rail ramps
 
 * Slow sections run at 20 mV/ms from 50 mV outside each threshold window and
 * the rail moves fast only between them. The fast section rises at 2 V/ms
-* through VH and falls at 10 V/ms through VL to 1.2 V, as in a burst. The
+* through VH, as the harvester lifts the bare 100 pF rail, and falls at
+* 10 V/ms through VL to 1.2 V, faster than a burst (about 8 V/ms). The
 * next two sections set rail_hi above VH, settle 1 ms at 1.76 V and step the
 * rail in 100 ns to 1.45 V and then to 1.40 V, as a phase edge of the pump
 * drivers does. After them the rail rises at 20 mV/ms through VH to 1.85 V,
