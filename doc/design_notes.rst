@@ -232,9 +232,10 @@ block given its own supply or probe. Those earlier runs are not kept.
    The falling budget with mismatch is not met, and no row claims it. The
    rows vh_fast and vl_fast hold the corners. In 30 mismatch samples at tt
    (``signoff sim signoff/cedstore.toml det --corner tt``) vh_fast lies in
-   1.738-1.804 V and vl_fast in 1.445-1.502 V, with sample 26 the only one
-   below 1.45 V. The slow readings there are VH 1.732-1.796 V and VL
-   1.458-1.518 V, with no rebound.
+   1.737-1.804 V and vl_fast in 1.439-1.498 V, with samples 26, 8 and 10
+   below 1.45 V (1.439 V, 1.4498 V and 1.4498 V). The slow readings there are
+   VH 1.732-1.796 V and VL 1.458-1.518 V, with no rebound and no assertion
+   of the power-up detector.
 
 3.13 Thresholds moved by a fast rail
    The first comparator read VH at 1.857 V at tt on the 2 V/ms rise, and at
