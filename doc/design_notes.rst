@@ -380,6 +380,43 @@ block given its own supply or probe. Those earlier runs are not kept.
    the time step (31 mV at the testbench's steps and 44 mV at half of each),
    so it is known to about 15 mV there.
 
+3.17 Limit over mismatch at ss_cold
+   The limit was run once at ss_cold with 30 mismatch samples at fixed seeds
+   (``signoff sim signoff/cedstore.toml lim --corner ss_cold --samples 30``),
+   outside CI, with the feeds of 3.15 and gmin at 1e-18 S. The table gives
+   the spread.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Nominal
+        - Samples
+        - Sigma
+      * - VLIM
+        - 9.203 V
+        - 9.031-9.328 V
+        - 61 mV
+      * - first trip less VLIM
+        - 123 mV
+        - -3 to 250 mV
+        - 53 mV
+      * - history
+        - 45 mV
+        - 22-85 mV
+        - 12 mV
+      * - divider current
+        - 0.41 pA
+        - 0.40-0.45 pA
+        - 0.01 pA
+
+   The highest VLIM is sample 20 at 9.328 V, which keeps the store limit
+   under the 9.5 V of the vlim_rated_mc row by 172 mV. Its first trip after a
+   charge from empty is 9.391 V, the highest of the run. The lowest VLIM is
+   sample 8 at 9.031 V, 31 mV inside the specification's window. Its trip
+   from empty came only at the end of the ramp, 0.25 V past its slow-ramp
+   trip, so that figure is a lower bound.
+
 4. Pump
 =======
 
