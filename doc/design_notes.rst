@@ -345,9 +345,9 @@ block given its own supply or probe. Those earlier runs are not kept.
         - 76 mV
       * - 0.4 (now)
         - 97 mV
-        - 127 mV
+        - 123 mV
         - 15.9 mV
-        - 31 mV (44 mV at half step)
+        - 45 mV
       * - 0.5
         - 74 mV
         - not read
@@ -365,7 +365,7 @@ block given its own supply or probe. Those earlier runs are not kept.
    feeds meets both rows, because the same MIMs must serve a small move about
    9.25 V and a charge from 0 V, and the junctions differ between the two.
    The 40 % is about the most that keeps the history at tt under 20 mV. The
-   first trip is then 9.34 V at tt and 9.34 V at ss_cold, under the 9.5 V of
+   first trip is then 9.34 V at tt and 9.33 V at ss_cold, under the 9.5 V of
    the vlim_rated row, and 1.8 mV from the slow ramp at ff_hot, where the
    stack follows the store. The row stands in the pending list.
 
@@ -378,7 +378,8 @@ block given its own supply or probe. Those earlier runs are not kept.
    lim testbench now runs at 1e-18 S. The earlier ss_cold figures of 3.6 and
    5.6 were read at 1e-16 S. The history figure at ss_cold also moves with
    the time step (31 mV at the testbench's steps and 44 mV at half of each),
-   so it is known to about 15 mV there.
+   so it is known to about 15 mV there. With the comparator's clamp at 4/1
+   it read 31 mV, and with the present 4/4 clamp 45 mV.
 
 3.17 Limit over mismatch at ss_cold
    The limit was run once at ss_cold with 30 mismatch samples at fixed seeds
