@@ -254,7 +254,13 @@ block given its own supply or probe. Those earlier runs are not kept.
    and from a copy of the testbench at 0.5 us. The rise kick's mirror adds
    one tail unit at rest, and the comparator draws 3.5 nA at tt (cmp
    testbench), against 2.4 nA before and the 4 nA share of the limit
-   comparator. The overhead testbench reads 15.7 nA at tt.
+   comparator. The overhead testbench reads 15.7 nA at tt. The startup
+   testbench on the schematic core (``signoff sim signoff/cedstore.toml
+   startup --corner C --schematic``) first enables the pump at 3.37 ms,
+   3.43 ms and 4.05 ms at tt, ss_cold and ff_hot, completes 11, 10 and 7
+   bursts and keeps the rail above 1.433 V, 1.415 V and 1.418 V, where the
+   rail fell to 1.176 V at ff_hot before. It has not been rerun on the
+   extracted core or at half its step.
 
    .. list-table::
       :header-rows: 1
