@@ -201,7 +201,7 @@ block given its own supply or probe. Those earlier runs are not kept.
    pulls the rail down at up to 8.2 V/ms, or 7.5 V/ms with the harvester's
    current added back. The det testbench rises at 2 V/ms through VH and falls
    at 10 V/ms through VL, and the rows vh_fast and vl_fast hold both readings
-   in the specification's windows at every corner.
+   to the specification's windows at every corner.
 
    The comparator delay moves VH up by the rise rate times the delay and VL
    down by the fall rate times the delay. The slowest slow-ramp readings at
@@ -230,7 +230,9 @@ block given its own supply or probe. Those earlier runs are not kept.
         - 0.1 us
 
    The falling budget with mismatch is not met, and no row claims it. The
-   rows vh_fast and vl_fast hold the corners. In 30 mismatch samples at tt
+   rows vh_fast and vl_fast are set at the corners only. At ff_hot the fall
+   takes 4.8 us, the tap's own lag included, and vl_fast misses there
+   (3.13). In 30 mismatch samples at tt
    (``signoff sim signoff/cedstore.toml det --corner tt``) vh_fast lies in
    1.737-1.804 V and vl_fast in 1.439-1.498 V, with samples 26, 8 and 10
    below 1.45 V (1.439 V, 1.4498 V and 1.4498 V). The slow readings there are
