@@ -6,8 +6,10 @@ cedstore_lim store limit, trip history and divider current
 .include spice/cedstore_lim.spice
 
 * The stack carries picoamps, so the default gmin of 1 pA/V across every
-* junction would hide the well leakage of the divider. It is lowered here.
-.option gmin=1e-16
+* junction would hide the well leakage of the divider. It is lowered here to
+* 1e-18 S, because at ss_cold the stack carries 0.4 pA and 1e-16 S at each
+* node still moved VLIM there by 180 mV.
+.option gmin=1e-18
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -140,6 +142,26 @@ end
 set trip_fall_ref = "$&fall_ref"
 
 * ----------------------------------------------------------------------------
+* Charge from empty
+* ----------------------------------------------------------------------------
+
+* The store rises from 0 V to 0.25 V past the slow-ramp trip in about 0.2 s,
+* as the pump fills an empty 100 pF store. Each well junction then takes its
+* charge from 0 V, about a quarter more than its capacitance at the trip
+* would give, and the picoamp stack cannot make up the difference in time.
+let vend = $center + 0.25
+let rate_empty = vend/0.2
+alterparam vstart=0
+alterparam vmid=0
+alterparam vstop=$&vend
+alterparam rate=$&rate_empty
+reset
+tran 200u 202m
+let empty = -1
+meas tran empty find v(store) when v(full)=0.7 rise=1 > /dev/null
+set trip_empty = "$&empty"
+
+* ----------------------------------------------------------------------------
 * Divider current
 * ----------------------------------------------------------------------------
 
@@ -181,6 +203,17 @@ if slow > 0
     print history_mv
   else
     echo "lim history trip missed"
+  end
+end
+
+* first trip after a charge from empty, against the slow ramp
+if slow > 0
+  let empty = $trip_empty
+  if empty > 0
+    let empty_mv = 1000*(empty - slow)
+    print empty_mv
+  else
+    echo "lim trip from empty missed"
   end
 end
 

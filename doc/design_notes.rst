@@ -179,8 +179,252 @@ block given its own supply or probe. Those earlier runs are not kept.
    A rail ramped from 0 to 1.6 V in 50 us left rail_hi asserted at ss_cold,
    although the rail never reached VH, so the static current of the efficiency
    testbench included a running pump (1.45 uA). The efficiency testbench now
-   ramps the rail in 1 ms, as a harvester does. The fast power-up case is not
-   mended in the detector.
+   ramps the rail in 1 ms, as a harvester does. With the rail decoupling now
+   in the core, a copy of the efficiency testbench with the 50 us ramp at
+   ss_cold and a 1.6 V rail keeps rail_hi released throughout, both with the
+   comparator as it stood before 3.13 and with the present one (static
+   current 3.5 nA and 3.8 nA), so the case no longer shows there. The det
+   testbench now ramps a second detector on its own rail from 0 to 1.6 V in
+   50 us and counts any assertion (row det_power_up). None is seen at tt,
+   ss_cold or ff_hot. That detector alone stayed released with the earlier
+   comparator as well, so the row guards the block and does not reproduce
+   the whole-circuit case.
+
+3.12 Rail slopes and the comparator delay budget
+   The detector sees the rail move far faster than the 20 mV/ms of the
+   threshold ramps. Near VH the harvester's 300 nA, less about 90 nA into its
+   20 MOhm shunt, lifts the bare 100 pF rail at about 2 V/ms. With the 340 pF
+   of decoupling in the core the rise is nearer 0.5 V/ms, so 2 V/ms is the
+   harder case. In a burst one pump edge into an empty store draws up to
+   45 pC, which steps the 440 pF rail by about 100 mV. Edges come every half
+   clock period, 12.5 us at the 40 kHz top of the clock range, so a burst
+   pulls the rail down at up to 8.2 V/ms, or 7.5 V/ms with the harvester's
+   current added back. The det testbench rises at 2 V/ms through VH and falls
+   at 10 V/ms through VL, and the rows vh_fast and vl_fast hold both readings
+   to the specification's windows at every corner.
+
+   The comparator delay moves VH up by the rise rate times the delay and VL
+   down by the fall rate times the delay. The slowest slow-ramp readings at
+   the corners leave 80 mV under the top of the VH window and 43 mV over the
+   bottom of the VL window. Mismatch takes about 52 mV and 42 mV of those at
+   three sigma (det with 30 samples at tt), so the delay is budgeted as
+   follows.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Edge
+        - Slope
+        - Margin at the corners
+        - Delay budget
+        - Delay budget with mismatch
+      * - rising through VH
+        - 2 V/ms
+        - 80 mV
+        - 40 us
+        - 14 us
+      * - falling through VL
+        - 10 V/ms
+        - 43 mV
+        - 4.3 us
+        - 0.1 us
+
+   The falling budget with mismatch is not met, and no row claims it. The
+   rows vh_fast and vl_fast are set at the corners only. At ff_hot the fall
+   takes 4.8 us, the tap's own lag included, and vl_fast misses there
+   (3.13). In 30 mismatch samples at tt
+   (``signoff sim signoff/cedstore.toml det --corner tt``) vh_fast lies in
+   1.737-1.804 V and vl_fast in 1.439-1.498 V, with samples 26, 8 and 10
+   below 1.45 V (1.439 V, 1.4498 V and 1.4498 V). The slow readings there are
+   VH 1.732-1.796 V and VL 1.458-1.518 V, with no rebound and no assertion
+   of the power-up detector.
+
+3.13 Thresholds moved by a fast rail
+   The first comparator read VH at 1.857 V at tt on the 2 V/ms rise, and at
+   ss_cold rail_hi rose only after the rail had stopped at 1.90 V. On the
+   10 V/ms fall it read VL at 1.425 V at tt, 1.444 V at ss_cold and 1.417 V
+   at ff_hot. On the rise x must fall about 0.8 V from the rail before the
+   gain device turns on, and it follows the rising rail through its own
+   capacitance, while the zero-VGS tail carries under 0.3 nA at ss_cold. On
+   the fall x must climb from its clamp to the gain device's turn-off, and
+   the 1.6 pF kick left that to 6-8 us. The comparator now has a rail-rise
+   kick, a 5 pF MIM into a native diode whose native mirror adds the
+   capacitor's current to the tail, about 10 nA at 2 V/ms. The fall kick and
+   the armed pull-down of the gain node each have 5 pF, the regenerative
+   capacitor is 10 fF and the native clamp is four units wide. The figures are below,
+   from ``signoff sim signoff/cedstore.toml det --corner C`` at a 1 us step
+   and from a copy of the testbench at 0.5 us. The rise kick's mirror adds
+   one tail unit at rest, and the comparator draws 3.5 nA at tt (cmp
+   testbench), against 2.4 nA before and the 4 nA share of the limit
+   comparator. The overhead testbench reads 15.7 nA at tt. The startup
+   testbench on the schematic core (``signoff sim signoff/cedstore.toml
+   startup --corner C --schematic``) first enables the pump at 3.37 ms,
+   3.43 ms and 4.05 ms at tt, ss_cold and ff_hot, completes 11, 10 and 7
+   bursts and keeps the rail above 1.433 V, 1.415 V and 1.418 V, where the
+   rail fell to 1.176 V at ff_hot before. It has not been rerun on the
+   extracted core or at half its step.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - VH
+        - vh_fast (0.5 us)
+        - VL
+        - vl_fast (0.5 us)
+        - delay on the fall
+      * - tt
+        - 1.770 V
+        - 1.777 V (1.779 V)
+        - 1.493 V
+        - 1.473 V (1.473 V)
+        - 2.0 us
+      * - ss_cold
+        - 1.757 V
+        - 1.784 V (1.784 V)
+        - 1.500 V
+        - 1.477 V (1.476 V)
+        - 2.2 us
+      * - ff_hot
+        - 1.769 V
+        - 1.767 V (1.767 V)
+        - 1.498 V
+        - 1.4498 V (1.448 V)
+        - 4.8 us
+
+   VL on the fall misses the window at ff_hot by 0.2 mV, and 2 mV at the half
+   step, so vl_fast stands in the pending list. A 4/1 clamp read 1.454 V
+   there, but it held x at 0.52 V and the comparator no longer switched at a
+   1.3 V rail (cmp testbench at tt), so the 4/4 clamp was kept. The burst
+   estimate above is 8.2 V/ms, and the testbench's 10 V/ms is kept as it
+   stands. At ff_hot the tap itself lags the falling rail by about 9 mV, because at
+   the low capacitor corner the fixed gate and well loads on tap 7 weigh more
+   against its MIM divider. A larger trim capacitor moved tt and ss_cold and
+   left ff_hot within 1 mV, so it was not kept. With a low-threshold diode in
+   the rise kick the node rested below vss after a slow fall and the first
+   0.3 V of a rise gave no kick, and the native pair has no such dead band.
+   With the rise kick in place the slow VH rose from 1.763 V to 1.791 V at tt
+   until the stall of 3.14 was cured.
+
+3.14 Comparator held at VH by its own crowbar
+   With the gain node part way up, the Schmitt's lower nfet and its 0.42/1
+   feedback nfet drew 1-3.5 uA from the rail. Through the 10 kOhm of the det
+   testbench that dipped the rail by 14-35 mV, the tap fell back under vref
+   and the comparator sat at its threshold with the gain node at mid-rail for
+   0.3 ms at tt in the first cut and for more than 1 ms with the rise kick,
+   while the source rose by a further 30 mV. On a harvester rail the same
+   current would exceed the harvester's own. The feedback nfet is now 0.42/8,
+   and the slow VH is 1.770 V at tt, 1.757 V at ss_cold and 1.769 V at
+   ff_hot.
+
+3.15 First trip after a charge from empty (open)
+   The feeds of the limit divider were sized from the well junctions'
+   capacitance at the bias of a 9.25 V store. A junction charged from 0 V
+   takes 8 % (node 1) to 29 % (node 36) more charge than that capacitance
+   gives, so after a charge from empty the tap lags and the first trip comes
+   late. The lim testbench now ramps the store from 0 V to 0.25 V past the
+   slow-ramp trip in 0.2 s, the pace of the pump into an empty 100 pF store,
+   and prints the first trip less the slow-ramp trip (row first_trip, within
+   50 mV). With the feeds for the capacitance it read 183 mV at tt.
+
+   Each junction load was then counted part of the way from its capacitance
+   to its charge over its bias, and the feeds resized. The table gives the
+   first-trip error and the history figure for each fraction, from copies of
+   the lim testbench at gmin 1e-18 S (3.16). The tt figures at the fractions
+   0 and 0.5 are at 1e-16 S, which moves them by under 5 mV.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Fraction
+        - first trip, tt
+        - first trip, ss_cold
+        - history, tt
+        - history, ss_cold
+      * - 0 (capacitance)
+        - 183 mV
+        - not read
+        - 4.9 mV
+        - not read
+      * - 0.25
+        - 126 mV
+        - 183 mV
+        - 9.3 mV
+        - 76 mV
+      * - 0.4 (now)
+        - 97 mV
+        - 123 mV
+        - 15.9 mV
+        - 45 mV
+      * - 0.5
+        - 74 mV
+        - not read
+        - 20.2 mV
+        - not read
+      * - 1 (charge)
+        - -40 mV
+        - -81 mV
+        - 45 mV
+        - 57 mV
+
+   The first trip meets 50 mV at tt only above a fraction of about 0.6,
+   where the trip after a 0.5 V move near the limit shifts by more than the
+   20 mV of the limit_history row, which tt meets today. No sizing of linear
+   feeds meets both rows, because the same MIMs must serve a small move about
+   9.25 V and a charge from 0 V, and the junctions differ between the two.
+   The 40 % is about the most that keeps the history at tt under 20 mV. The
+   first trip is then 9.34 V at tt and 9.33 V at ss_cold, under the 9.5 V of
+   the vlim_rated row, and 1.8 mV from the slow ramp at ff_hot, where the
+   stack follows the store. The row stands in the pending list.
+
+3.16 Simulator gmin at ss_cold
+   At ss_cold the limit stack carries 0.4 pA at a 10 V store, while gmin at
+   1e-16 S puts up to 0.9 pA across each well junction. In copies of the lim
+   testbench at ss_cold VLIM read 9.390 V at 1e-16 S, 9.194 V at 1e-17 S and
+   9.207 V at 1e-18 S, and the first-trip figure moved from -5 mV to 183 mV.
+   At tt, where the stack carries 27 pA, the figures moved by under 5 mV. The
+   lim testbench now runs at 1e-18 S. The earlier ss_cold figures of 3.6 and
+   5.6 were read at 1e-16 S. The history figure at ss_cold also moves with
+   the time step (31 mV at the testbench's steps and 44 mV at half of each),
+   so it is known to about 15 mV there. With the comparator's clamp at 4/1
+   it read 31 mV, and with the present 4/4 clamp 45 mV.
+
+3.17 Limit over mismatch at ss_cold
+   The limit was run once at ss_cold with 30 mismatch samples at fixed seeds
+   (``signoff sim signoff/cedstore.toml lim --corner ss_cold --samples 30``),
+   outside CI, with the feeds of 3.15 and gmin at 1e-18 S. The table gives
+   the spread.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Nominal
+        - Samples
+        - Sigma
+      * - VLIM
+        - 9.203 V
+        - 9.031-9.328 V
+        - 61 mV
+      * - first trip less VLIM
+        - 123 mV
+        - -3 to 250 mV
+        - 53 mV
+      * - history
+        - 45 mV
+        - 22-85 mV
+        - 12 mV
+      * - divider current
+        - 0.41 pA
+        - 0.40-0.45 pA
+        - 0.01 pA
+
+   The highest VLIM is sample 20 at 9.328 V, which keeps the store limit
+   under the 9.5 V of the vlim_rated_mc row by 172 mV. Its first trip after a
+   charge from empty is 9.391 V, the highest of the run. The lowest VLIM is
+   sample 8 at 9.031 V, 31 mV inside the specification's window. Its trip
+   from empty came only at the end of the ramp, 0.25 V past its slow-ramp
+   trip, so that figure is a lower bound.
 
 4. Pump
 =======
@@ -326,6 +570,12 @@ block given its own supply or probe. Those earlier runs are not kept.
    the lower average now stands whatever the spread. The spread is still
    printed, and the trip's dependence on history is held by limit_history.
    The 50 mV rule stays for a store that the pump alone sets.
+
+5.13 Fast det sections at a coarse step
+   At a 2 us maximum step the 10 V/ms fall of the det testbench moves 20 mV a
+   step, and vl_fast moved by up to 31 mV between netlists that differed in
+   one device (1.449 V at 2 us and 1.480 V at 1 us at ss_cold). The testbench
+   now runs at 1 us, and its figures agree within 1 mV with a copy at 0.5 us.
 
 6. Control and pins
 ===================

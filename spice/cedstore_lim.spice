@@ -322,49 +322,56 @@ xe37_8  n36    n36   m37_7  store sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12
 * above and node 1 from node 10, so no MIM sees more than 18/37 of the store
 * (4.9 V at 10 V). Each feed is sized so that node k moves by k/37 of the
 * store. It carries k times the node's own load plus the share of every node
-* it passes on, divided by its own voltage ratio. The loads are the pd2nw well junction at its
-* bias with a 9.25 V store (24 fF at node 1 falling to 12 fF at node 36 at
-* tt), the comparator input at tap 2 (60 fF) and the wire load at node 20.
+* it passes on, divided by its own voltage ratio. The loads are the comparator
+* input at tap 2 (60 fF), the wire load at node 20 and the pd2nw well
+* junction at tt. Its capacitance at the bias of a 9.25 V store is 24 fF at
+* node 1 falling to 12 fF at node 36, and the charge it takes from 0 V to that
+* bias, divided by the bias, is 8 % to 29 % more. Each junction load is
+* counted 40 % of the way from the first figure to the second. Sized for the
+* capacitance, the first trip after a charge from empty came 183 mV late at
+* tt. Sized for the charge, it came 40 mV early, but the trip after a 0.5 V
+* move then shifted by 45 mV. The 40 % is about the most that keeps that
+* shift at tt under 20 mV.
 * The element capacitances lie between neighbouring nodes and are equal in
 * every element, so they need no feed. Node 1 hangs from node 10 because its
 * 1.3 fF share from node 19 is below the smallest MIM. Bottom plates (c1)
 * face the upper node.
-xcf1   n1    n10   sky130_fd_pr__cap_mim_m3_1 w=1.01 l=1.01
-xcf2   n2    n20   sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
-xcf3   n3    n21   sky130_fd_pr__cap_mim_m3_1 w=1.17 l=1.17
-xcf4   n4    n22   sky130_fd_pr__cap_mim_m3_1 w=1.34 l=1.34
-xcf5   n5    n23   sky130_fd_pr__cap_mim_m3_1 w=1.48 l=1.48
-xcf6   n6    n24   sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-xcf7   n7    n25   sky130_fd_pr__cap_mim_m3_1 w=1.71 l=1.71
-xcf8   n8    n26   sky130_fd_pr__cap_mim_m3_1 w=1.81 l=1.81
-xcf9   n9    n27   sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
-xcf10  n10   n28   sky130_fd_pr__cap_mim_m3_1 w=2.13 l=2.13
-xcf11  n11   n29   sky130_fd_pr__cap_mim_m3_1 w=2.06 l=2.06
-xcf12  n12   n30   sky130_fd_pr__cap_mim_m3_1 w=2.13 l=2.13
-xcf13  n13   n31   sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-xcf14  n14   n32   sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27
-xcf15  n15   n33   sky130_fd_pr__cap_mim_m3_1 w=2.34 l=2.34
-xcf16  n16   n34   sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-xcf17  n17   n35   sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
-xcf18  n18   n36   sky130_fd_pr__cap_mim_m3_1 w=2.51 l=2.51
-xcs19  n19   store sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57
-xcs20  n20   store sky130_fd_pr__cap_mim_m3_1 w=11.21 l=11.21
-xcs21  n21   store sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
-xcs22  n22   store sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-xcs23  n23   store sky130_fd_pr__cap_mim_m3_1 w=3.64 l=3.64
-xcs24  n24   store sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcs25  n25   store sky130_fd_pr__cap_mim_m3_1 w=4.18 l=4.18
-xcs26  n26   store sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49
-xcs27  n27   store sky130_fd_pr__cap_mim_m3_1 w=4.83 l=4.83
-xcs28  n28   store sky130_fd_pr__cap_mim_m3_1 w=5.34 l=5.34
-xcs29  n29   store sky130_fd_pr__cap_mim_m3_1 w=5.67 l=5.67
-xcs30  n30   store sky130_fd_pr__cap_mim_m3_1 w=6.19 l=6.19
-xcs31  n31   store sky130_fd_pr__cap_mim_m3_1 w=6.83 l=6.83
-xcs32  n32   store sky130_fd_pr__cap_mim_m3_1 w=7.63 l=7.63
-xcs33  n33   store sky130_fd_pr__cap_mim_m3_1 w=8.69 l=8.69
-xcs34  n34   store sky130_fd_pr__cap_mim_m3_1 w=10.22 l=10.22
-xcs35  n35   store sky130_fd_pr__cap_mim_m3_1 w=12.75 l=12.75
-xcs36  n36   store sky130_fd_pr__cap_mim_m3_1 w=18.37 l=18.37
+xcf1   n1    n10   sky130_fd_pr__cap_mim_m3_1 w=1.02 l=1.02
+xcf2   n2    n20   sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
+xcf3   n3    n21   sky130_fd_pr__cap_mim_m3_1 w=1.20 l=1.20
+xcf4   n4    n22   sky130_fd_pr__cap_mim_m3_1 w=1.38 l=1.38
+xcf5   n5    n23   sky130_fd_pr__cap_mim_m3_1 w=1.53 l=1.53
+xcf6   n6    n24   sky130_fd_pr__cap_mim_m3_1 w=1.66 l=1.66
+xcf7   n7    n25   sky130_fd_pr__cap_mim_m3_1 w=1.78 l=1.78
+xcf8   n8    n26   sky130_fd_pr__cap_mim_m3_1 w=1.88 l=1.88
+xcf9   n9    n27   sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xcf10  n10   n28   sky130_fd_pr__cap_mim_m3_1 w=2.22 l=2.22
+xcf11  n11   n29   sky130_fd_pr__cap_mim_m3_1 w=2.16 l=2.16
+xcf12  n12   n30   sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xcf13  n13   n31   sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
+xcf14  n14   n32   sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39
+xcf15  n15   n33   sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
+xcf16  n16   n34   sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xcf17  n17   n35   sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
+xcf18  n18   n36   sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xcs19  n19   store sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
+xcs20  n20   store sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25
+xcs21  n21   store sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31
+xcs22  n22   store sky130_fd_pr__cap_mim_m3_1 w=3.56 l=3.56
+xcs23  n23   store sky130_fd_pr__cap_mim_m3_1 w=3.83 l=3.83
+xcs24  n24   store sky130_fd_pr__cap_mim_m3_1 w=4.10 l=4.10
+xcs25  n25   store sky130_fd_pr__cap_mim_m3_1 w=4.40 l=4.40
+xcs26  n26   store sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xcs27  n27   store sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09
+xcs28  n28   store sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
+xcs29  n29   store sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xcs30  n30   store sky130_fd_pr__cap_mim_m3_1 w=6.52 l=6.52
+xcs31  n31   store sky130_fd_pr__cap_mim_m3_1 w=7.19 l=7.19
+xcs32  n32   store sky130_fd_pr__cap_mim_m3_1 w=8.04 l=8.04
+xcs33  n33   store sky130_fd_pr__cap_mim_m3_1 w=9.16 l=9.16
+xcs34  n34   store sky130_fd_pr__cap_mim_m3_1 w=10.78 l=10.78
+xcs35  n35   store sky130_fd_pr__cap_mim_m3_1 w=13.45 l=13.45
+xcs36  n36   store sky130_fd_pr__cap_mim_m3_1 w=19.37 l=19.37
 
 * Tap 2 is also held by a divider of ten 207 fF units from node 20 (1 up, 9
 * down), so its ratio rests on MIM matching rather than on the well estimate.
