@@ -144,7 +144,8 @@ def bursts(trace, level, count=3):
     A burst runs from a rising edge of run to its next falling edge. Each gets
     its phase edges, its leading phase and the store rise over the burst.
     Returns the figures of the start-up rows, the rail minimum from the first
-    enable on among them, and the per-burst list.
+    enable on and whether the phases alternated in every burst among them,
+    and the per-burst list.
     """
     time = trace["time"]
     starts = crossings(time, trace["run"], level, True)
@@ -175,7 +176,14 @@ def bursts(trace, level, count=3):
                "rail_min_v": rail_min}
     if len(listing) >= count:
         figures["rise_min_mv"] = 1e3 * min(burst["rise"] for burst in listing[:count])
+    if listing:
+        figures["phases_alternate"] = int(all(phases_alternate(burst) for burst in listing))
     return figures, listing
+
+
+def phases_alternate(burst):
+    """True where a burst of n p1 edges holds at least n - 1 p2 edges."""
+    return burst["edges_p2"] >= burst["edges_p1"] - 1
 
 
 # ----------------------------------------------------------------------------

@@ -163,6 +163,74 @@ class Bursts(unittest.TestCase):
 
 
 # ----------------------------------------------------------------------------
+# Phase alternation within bursts
+# ----------------------------------------------------------------------------
+
+def phase_trace(bursts, step=1e-6, stop=10e-3, slot=25e-6):
+    """A start-up trace whose bursts (start, end, pattern) pulse p1 or p2.
+
+    Each character of pattern fills one slot from the burst's start: "1" a
+    p1 pulse, "2" a p2 pulse, "-" neither.
+    """
+    trace = {name: [] for name in ("time", "rail", "run", "p1", "p2", "store")}
+    for index in range(int(round(stop / step)) + 1):
+        t = index * step
+        run = p1 = p2 = 0.0
+        for start, end, pattern in bursts:
+            if start <= t < end:
+                run = 1.6
+                slot_index = int((t - start) / slot)
+                inside = (t - start) % slot
+                if slot_index < len(pattern) and 2e-6 < inside < slot - 2e-6:
+                    p1 = 1.6 if pattern[slot_index] == "1" else 0.0
+                    p2 = 1.6 if pattern[slot_index] == "2" else 0.0
+        for name, value in (("time", t), ("rail", 1.6), ("run", run),
+                            ("p1", p1), ("p2", p2), ("store", 1e-3 * t)):
+            trace[name].append(value)
+    return trace
+
+
+class Alternation(unittest.TestCase):
+
+    def test_alternating_bursts_pass(self):
+        trace = phase_trace([(1e-3, 1.2e-3, "1212"), (3e-3, 3.2e-3, "121"),
+                             (5e-3, 5.2e-3, "12")])
+        figures, listing = measure.bursts(trace, 0.8)
+        self.assertEqual([burst["edges_p1"] for burst in listing], [2, 2, 1])
+        self.assertEqual([burst["edges_p2"] for burst in listing], [2, 1, 1])
+        self.assertEqual(figures["phases_alternate"], 1)
+
+    def test_p1_alone_fails(self):
+        trace = phase_trace([(1e-3, 1.2e-3, "12"), (3e-3, 3.2e-3, "1-1-1-1"),
+                             (5e-3, 5.2e-3, "12")])
+        figures, listing = measure.bursts(trace, 0.8)
+        self.assertEqual((listing[1]["edges_p1"], listing[1]["edges_p2"]), (4, 0))
+        self.assertEqual(figures["phases_alternate"], 0)
+
+    def test_one_missing_p2_is_the_limit(self):
+        held = phase_trace([(1e-3, 1.2e-3, "12121")])
+        short = phase_trace([(1e-3, 1.2e-3, "121-1")])
+        self.assertEqual(measure.bursts(held, 0.8)[0]["phases_alternate"], 1)
+        self.assertEqual(measure.bursts(short, 0.8)[0]["phases_alternate"], 0)
+
+    def test_p2_without_p1_passes(self):
+        trace = phase_trace([(1e-3, 1.2e-3, "2121")])
+        self.assertEqual(measure.bursts(trace, 0.8)[0]["phases_alternate"], 1)
+
+    def test_bad_burst_in_both_orders(self):
+        for patterns in (("1212", "1-1-1"), ("1-1-1", "1212")):
+            trace = phase_trace([(1e-3, 1.2e-3, patterns[0]),
+                                 (3e-3, 3.2e-3, patterns[1])])
+            figures, _ = measure.bursts(trace, 0.8)
+            self.assertEqual(figures["phases_alternate"], 0)
+
+    def test_no_finished_burst_gives_no_figure(self):
+        trace = phase_trace([(9e-3, 11e-3, "1212")])
+        figures, _ = measure.bursts(trace, 0.8)
+        self.assertNotIn("phases_alternate", figures)
+
+
+# ----------------------------------------------------------------------------
 # Settled store
 # ----------------------------------------------------------------------------
 
@@ -368,6 +436,46 @@ class Files(unittest.TestCase):
             with open(os.path.join(folder, "out.txt")) as handle:
                 value = measure.read_figures(handle.read(), ["efficiency_pct"])
             self.assertAlmostEqual(value["efficiency_pct"], 100 * 140 / 656, places=3)
+
+    def post_bursts(self, folder, trace=None, text=None):
+        with open(os.path.join(folder, "run.log"), "w") as handle:
+            handle.write("level_v = 0.8\n")
+        if trace is not None:
+            names = ("rail", "run", "p1", "p2", "store")
+            with open(os.path.join(folder, "startup.txt"), "w") as handle:
+                for index, t in enumerate(trace["time"]):
+                    handle.write(" ".join(f"{t:.9e} {trace[name][index]:.6e}" for name in names))
+                    handle.write("\n")
+        if text is not None:
+            with open(os.path.join(folder, "startup.txt"), "w") as handle:
+                handle.write(text)
+        os.environ["SIGNOFF_DIR"] = folder
+        code = os.system(f"{sys.executable} {measure.__file__} bursts > {folder}/out.txt 2>&1")
+        with open(os.path.join(folder, "out.txt")) as handle:
+            return code, handle.read()
+
+    def test_post_bursts_prints_alternation(self):
+        trace = phase_trace([(1e-3, 1.2e-3, "1212"), (3e-3, 3.2e-3, "1-1-1-1"),
+                             (5e-3, 5.2e-3, "12")], step=2e-6)
+        with tempfile.TemporaryDirectory() as folder:
+            code, out = self.post_bursts(folder, trace)
+        self.assertEqual(code, 0)
+        self.assertIn("burst 2: ", out)
+        self.assertIn("p1 edges 4, p2 edges 0", out)
+        self.assertEqual(measure.read_figures(out, ["phases_alternate", "bursts"]),
+                         {"phases_alternate": 0.0, "bursts": 3.0})
+
+    def test_post_bursts_fails_without_trace(self):
+        with tempfile.TemporaryDirectory() as folder:
+            code, out = self.post_bursts(folder)
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("phases_alternate =", out)
+
+    def test_post_bursts_fails_on_garbled_trace(self):
+        with tempfile.TemporaryDirectory() as folder:
+            code, out = self.post_bursts(folder, text="0 0 0 0 0 0 0 0 0 0\n1e-6 1.6 1e-6 x\n")
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("phases_alternate =", out)
 
     def test_post_efficiency_fails_on_missing_figure(self):
         with tempfile.TemporaryDirectory() as folder:
