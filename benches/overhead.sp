@@ -64,7 +64,10 @@ vmid     mid 0 {vdd/2}
 .control
 set num_threads=1
 save v(clk) v(mid) v(test_en) i(vsense)
-tran 1u 4.5m
+
+* A 1 us step missed most of the drivers' edge charge (2.8 nA of their
+* 10.6 nA), so the step is held at 100 ns, which reads within 2 % of 50 ns.
+tran 1u 4.5m 0 100n
 
 * twenty whole clock periods from 0.8 ms after test_en
 let m_tstart = -1
