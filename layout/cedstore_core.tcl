@@ -60,9 +60,11 @@ set driver_groups {
         xpx1a   1     0.5    x1a   clk   rail
         xpx1b   1     0.5    x1b   f2    x1a
         xpx1c   1     0.5    x1    enb   x1b
+        xpx1h   1     0.5    x1b   a1    x1a
         xpx2a   1     0.5    x2a   clkb  rail
         xpx2b   1     0.5    x2b   f1    x2a
         xpx2c   1     0.5    x2    qb    x2b
+        xpx2h   1     0.5    x2b   a2    x2a
         xpqa    1     0.5    qa    enb   rail
         xpqb    1     0.5    q     qb    qa
         xpqba   1     0.5    qbp   q     rail
@@ -85,11 +87,13 @@ set driver_groups {
         xnck    0.42  0.5    clkb  clk   vss
         xnen    0.42  0.5    enb   en    vss
         xnx1a   0.42  0.5    x1    clk   vss
-        xnx1b   0.42  0.5    x1    f2    vss
+        xnx1b   0.42  0.5    x1    f2    x1h
         xnx1c   0.42  0.5    x1    enb   vss
+        xnx1h   0.42  0.5    x1h   a1    vss
         xnx2a   0.42  0.5    x2    clkb  vss
-        xnx2b   0.42  0.5    x2    f1    vss
+        xnx2b   0.42  0.5    x2    f1    x2h
         xnx2c   0.42  0.5    x2    qb    vss
+        xnx2h   0.42  0.5    x2h   a2    vss
         xnqa    0.42  0.5    q     enb   vss
         xnqb    0.42  0.5    q     qb    vss
         xnqba   0.42  0.5    qb    q     vss
