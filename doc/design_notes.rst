@@ -76,14 +76,91 @@ block given its own supply or probe. Those earlier runs are not kept.
    of the first p1. The latch is now set from the undelayed p1 request gated
    by the inverted clock, and every burst of the drv testbench starts on p1.
 
-2.3 Driver current depends on how the rail came up (open)
-   The drivers drew 10.4 nA at tt, on a supply of their own in a copy of the
-   drv testbench, whose rail ramps up, against a 6 nA share of the overhead, about 4 nA of it in the RC release
-   delay. In the overhead testbench, which starts from the operating point at
-   full rail, they draw 2.8 nA. The slow nodes of the release delay are the
-   likely cause and have not been traced. The overhead row is met either way.
-   The break-before-make gap is 0.64 us at ff_hot and 2.7 us at ss_cold,
-   outside the 1-2 us aim.
+2.3 Driver current read at too coarse a step
+   The drivers seemed to draw 10.4 nA after a rail ramp and 2.8 nA from an
+   operating point, which pointed at a node of the release delay resting
+   between the rails after a ramp. With the drivers on a supply of their own
+   in a copy of the drv testbench at tt, they drew 8.4 nA after the 10 us
+   ramp and 8.9 nA with the rail at 1.6 V from the start, and between edges
+   no driver node stayed between the rails except the inner nodes of the
+   delay stacks, which carry no current. All of the 0.43 pC that the drivers
+   take in a clock period flows within 7 us of a clock edge. The low figure
+   came from the overhead testbench, whose 1 us step missed most of that
+   charge. A copy of it with the drivers on their own supply read the
+   figures below at tt, so the overhead testbench now runs at a 100 ns step.
+
+   ============  ================  =============
+   Maximum step  Drivers           Whole rail
+   ============  ================  =============
+   1 us          2.75 nA           13.3 nA
+   200 ns        13.3 nA           25.0 nA
+   100 ns        11.0 nA           22.5 nA
+   50 ns         10.6 nA           22.1 nA
+   ============  ================  =============
+
+2.4 Driver current over its share (open)
+   At tt and 20.35 kHz the drivers draw 8.8 nA against the 6 nA share of the
+   overhead budget. The charge of one clock period, from the copy of the drv
+   testbench at a 10 ns step, splits as follows.
+
+   =============================================  ==========
+   Part                                           Charge
+   =============================================  ==========
+   release delays (MIM and stack, both phases)    0.233 pC
+   buffers up to the final gate drivers           0.088 pC
+   non-overlap gates                              0.043 pC
+   output stages (unloaded)                       0.038 pC
+   delay inverters                                0.016 pC
+   clock and enable inverters                     0.012 pC
+   total                                          0.432 pC
+   =============================================  ==========
+
+   The overhead row is met (23.1 nA of 40 nA at tt). Each release delay
+   charges its 32 fF MIM and the channels of its stack to the rail once a
+   period and dumps the charge to vss. A delay of 1-2 us from a
+   strong-inversion device at nanoamps needs a channel comparable in charge
+   with the timing capacitor, so the delays can only become much cheaper
+   with a reference current (2.5).
+
+2.5 Break-before-make gap across corners (open)
+   The gap (drv testbench, drivers unloaded) is 1.10 us at tt, 2.45 us at
+   ss_cold and 0.55 us at ff_hot, against 1-2 us. It is set by the stack of
+   thick-oxide pfets that charges the delay node to the threshold of an
+   inverter. From ss_cold to ff_hot the stack's current grows 5.9 times
+   (0.42/4 um at full gate drive), so the gap spreads about 4.5 times where
+   the window allows 2. Among the kit's devices at the same gate drive, only
+   the thin-oxide nfets (2.3 times) would track closely enough, and their
+   current at 1-2 us needs a channel of several picofarads. Three attempts
+   were simulated in copies of the drv testbench.
+
+   ==============================================  =======  ========  =======  ========
+   Attempt                                         tt       ss_cold   ff_hot   Drivers
+   ==============================================  =======  ========  =======  ========
+   switch moved to the delay node, stack at rail   0.36 us  1.41 us   none     7.3 nA
+   MIM removed, stack of four or of six            none     0.23 us   none     8.9 nA
+   thin-oxide nfet in the delay inverter           0.86 us  1.87 us   0.61 us  8.7 nA
+   ==============================================  =======  ========  =======  ========
+
+   With the switch at the delay node, the charge held in the stack's
+   channel reaches the delay node at once, and without the MIM the delay
+   node reaches the threshold within a few hundred nanoseconds. The
+   thin-oxide nfet moves the threshold with the pfet stack, which narrows
+   the spread to 3.1 times, and at ss_cold it let a burst start on p2.
+   "none" means that no gap was found (p2 rose before p1 had fallen). A
+   delay current taken from the bias reference (about 1 nA within about
+   30 %) into a timing node of about 10 fF would give a gap set by that
+   current and the rail, with about 15 fC a phase. That needs nbias as a
+   port of the drivers and of the core, which is a change of the
+   architecture and is not made here.
+
+2.6 Double phase edge at the start of a phase
+   In the extracted core, each phase rose, fell back after about 130 ns and
+   rose again 250 ns later, at a 200 ns step and at 20 ns alike. The delay
+   inverter's output falls slowly, so the non-overlap gate was still near its
+   threshold when the phase edge stepped the rail down, and the gate fell
+   back. Once a phase request has risen, its own first buffer node now
+   bypasses and disarms the release input (xpx1h, xnx1h and the same for
+   phase 2), so the request holds until the clock or enable ends it.
 
 3. Comparators, detector and limit
 ==================================
