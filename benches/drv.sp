@@ -46,7 +46,10 @@ xdrv   rail   clk    en     p1     p2     0      cedstore_drv
 .control
 set num_threads=1
 save v(clk) v(p1) v(p2) i(vsup)
-tran 100n 2.7m 0 100n
+
+* The gap read 17-25 % short at a 100 ns step; 50 ns agrees with 25 ns
+* within 3 %.
+tran 50n 2.7m 0 50n
 
 * Every measured time starts at -1, so a measure that finds no edge leaves a
 * value that fails the checks below instead of a stale one.

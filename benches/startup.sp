@@ -39,13 +39,18 @@ vmid     mid     0       {vdd/2}
 
 .ic v(rail)=0 v(store)=0 v(smid)=0
 
+* Largest time step. The burst figures agree with a run at half this step
+* (design notes, start-up time step).
+.param max_step = 500n
+.csparam max_step = {max_step}
+
 * the limit and detector dividers carry picoamps, far below the default gmin
 .option gmin=1e-15
 
 .control
 set num_threads=1
 save v(rail) v(run) v(store) v(xdut.xcore.p1) v(xdut.xcore.p2) v(mid)
-tran 1u 12m uic
+tran 1u 12m 0 $&max_step uic
 let level = v(mid)[0]
 echo "level_v = $&level"
 wrdata startup.txt v(rail) v(run) v(xdut.xcore.p1) v(xdut.xcore.p2) v(store)

@@ -68,7 +68,7 @@ set driver_groups {
         xpqa    1     0.5    qa    enb   rail
         xpqb    1     0.5    q     qb    qa
         xpqba   1     0.5    qbp   q     rail
-        xpqbb   1     0.5    qb    x1    qbp
+        xpqbb   1     0.5    qb    b1    qbp
         xpqbc   1     0.5    qb    clkb  qbp
         xpa1    1     0.5    a1    x1    rail
         xpb1    1.5   0.35   b1    a1    rail
@@ -97,7 +97,7 @@ set driver_groups {
         xnqa    0.42  0.5    q     enb   vss
         xnqb    0.42  0.5    q     qb    vss
         xnqba   0.42  0.5    qb    q     vss
-        xnqbb   0.42  0.5    qb    x1    qbn
+        xnqbb   0.42  0.5    qb    b1    qbn
         xnqbc   0.42  0.5    qbn   clkb  vss
         xna1    0.42  0.5    a1    x1    vss
         xnb1    0.6   0.35   b1    a1    vss

@@ -46,19 +46,20 @@ xnx2h  x2h    a2     vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218
 
 * Reset while en is low and set by the first p1 request. Until it is set, qb
 * holds p2 off, so a burst that starts while clk is high still begins with p1.
-* The set input is x1, which en low forces low, rather than the delayed f1,
+* The set input is b1, which en low forces low, rather than the delayed f1,
 * since f1 outlasts a short drop of en and kept the latch set into the next
-* burst. Set also waits for clkb: at ss_cold x1 rose before clkb on a falling
-* clk, and the latch released x2 for a p2 glitch ahead of the first p1.
+* burst. Set also waits for clkb. Set from x1, two gates earlier, still raced
+* clkb at ss_cold on a falling clk and let a 20 ns p2 glitch ahead of the
+* first p1.
 xpqa   qa     enb    rail   rail  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpqb   q      qb     qa     rail  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnqa   q      enb    vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnqb   q      qb     vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpqba  qbp    q      rail   rail  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpqbb  qb     x1     qbp    rail  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpqbb  qb     b1     qbp    rail  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpqbc  qb     clkb   qbp    rail  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnqba  qb     q      vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnqbb  qb     x1     qbn    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnqbb  qb     b1     qbn    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnqbc  qbn    clkb   vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
