@@ -99,9 +99,11 @@ block given its own supply or probe. Those earlier runs are not kept.
    ============  ================  =============
 
 2.4 Driver current over its share (open)
-   At tt and 20.35 kHz the drivers draw 8.8 nA against the 6 nA share of the
-   overhead budget. The charge of one clock period, from the copy of the drv
-   testbench at a 10 ns step, splits as follows.
+   At tt and 20.35 kHz the drivers draw 9.2 nA against the 6 nA share of the
+   overhead budget (copy of the drv testbench at 25 ns, drivers on their own
+   supply). Before the changes of 2.6 and 2.8 they drew 8.8 nA, and the
+   charge of one clock period, from the same copy at a 10 ns step, split as
+   follows.
 
    =============================================  ==========
    Part                                           Charge
@@ -123,15 +125,17 @@ block given its own supply or probe. Those earlier runs are not kept.
    with a reference current (2.5).
 
 2.5 Break-before-make gap across corners (open)
-   The gap (drv testbench, drivers unloaded) is 1.10 us at tt, 2.45 us at
-   ss_cold and 0.55 us at ff_hot, against 1-2 us. It is set by the stack of
+   The gap (drv testbench at 50 ns, drivers unloaded) is 1.24 us at tt,
+   3.25 us at ss_cold and 0.65 us at ff_hot, against 1-2 us. At 25 ns it is
+   1.23 us, 3.26 us and 0.67 us. It is set by the stack of
    thick-oxide pfets that charges the delay node to the threshold of an
    inverter. From ss_cold to ff_hot the stack's current grows 5.9 times
    (0.42/4 um at full gate drive), so the gap spreads about 4.5 times where
    the window allows 2. Among the kit's devices at the same gate drive, only
    the thin-oxide nfets (2.3 times) would track closely enough, and their
    current at 1-2 us needs a channel of several picofarads. Three attempts
-   were simulated in copies of the drv testbench.
+   were simulated in copies of the drv testbench at its former 100 ns step,
+   at which the present drivers read 1.04 us, 2.48 us and 0.56 us.
 
    ==============================================  =======  ========  =======  ========
    Attempt                                         tt       ss_cold   ff_hot   Drivers
@@ -161,6 +165,29 @@ block given its own supply or probe. Those earlier runs are not kept.
    back. Once a phase request has risen, its own first buffer node now
    bypasses and disarms the release input (xpx1h, xnx1h and the same for
    phase 2), so the request holds until the clock or enable ends it.
+
+2.7 First-phase latch reset in coarse start-up runs
+   In the startup testbench at tt, the first-phase latch (q, qb) fell while
+   run was high, a few microseconds after clk rose, so p2 was held off and p1
+   rose again at the next clock. This happened at a 1 us step with the
+   trapezoidal and with the gear method and at a 200 ns step. In the 200 ns
+   run, q fell within one step as the delay inverter's output fell, with no
+   input of the latch crossing its threshold, while the node between the two
+   set nfets stood at 3.75 V on a 1.70 V rail and several nodes alternated
+   from step to step. The same extracted core on a rail fed through 20 kOhm
+   held the latch through every clock period at 200 ns and at 20 ns. The
+   reset is taken as an artifact of the coarse step, and the latch is
+   not changed for it. With the hold of 2.6 and the set of 2.8, the startup
+   testbench shows alternating phases at 500 ns and at 250 ns (5.12).
+
+2.8 p2 glitch ahead of the first p1
+   With the hold of 2.6, the drv testbench at a 50 ns step let a 19 ns p2
+   pulse through ahead of the first p1 at ss_cold, on a restart while clk
+   was high. The latch was set by x1 and clkb as clk fell, and x1 rose while
+   clkb was still low enough for the non-overlap gate of p2 to conduct. The
+   latch is now set by b1, two gates after x1, and every burst starts on p1
+   at every corner at 50 ns and at 25 ns.
+
 
 3. Comparators, detector and limit
 ==================================
