@@ -117,7 +117,7 @@ block given its own supply or probe. Those earlier runs are not kept.
    total                                          0.432 pC
    =============================================  ==========
 
-   The overhead row is met (23.1 nA of 40 nA at tt). Each release delay
+   The overhead row is met (21.7 nA of 40 nA at tt). Each release delay
    charges its 32 fF MIM and the channels of its stack to the rail once a
    period and dumps the charge to vss. A delay of 1-2 us from a
    strong-inversion device at nanoamps needs a channel comparable in charge
@@ -127,11 +127,10 @@ block given its own supply or probe. Those earlier runs are not kept.
 2.5 Break-before-make gap across corners (open)
    The gap (drv testbench at 50 ns, drivers unloaded) is 1.24 us at tt,
    3.25 us at ss_cold and 0.65 us at ff_hot, against 1-2 us. At 25 ns it is
-   1.23 us, 3.26 us and 0.67 us. It is set by the stack of
-   thick-oxide pfets that charges the delay node to the threshold of an
-   inverter. From ss_cold to ff_hot the stack's current grows 5.9 times
-   (0.42/4 um at full gate drive), so the gap spreads about 4.5 times where
-   the window allows 2. Among the kit's devices at the same gate drive, only
+   1.23 us, 3.26 us and 0.67 us. It is set by the stack of thick-oxide pfets
+   that charges the delay node to the threshold of an inverter. From ss_cold to ff_hot the stack's current grows 5.9 times
+   (0.42/4 um at full gate drive), so the gap spreads 5 times where the
+   window allows 2. Among the kit's devices at the same gate drive, only
    the thin-oxide nfets (2.3 times) would track closely enough, and their
    current at 1-2 us needs a channel of several picofarads. Three attempts
    were simulated in copies of the drv testbench at its former 100 ns step,
@@ -187,7 +186,6 @@ block given its own supply or probe. Those earlier runs are not kept.
    clkb was still low enough for the non-overlap gate of p2 to conduct. The
    latch is now set by b1, two gates after x1, and every burst starts on p1
    at every corner at 50 ns and at 25 ns.
-
 
 3. Comparators, detector and limit
 ==================================
@@ -392,6 +390,35 @@ block given its own supply or probe. Those earlier runs are not kept.
    block ran and left ``alterparam`` empty, so those runs stand outside any
    ``if`` and take their levels from control variables.
 
+5.12 Start-up time step
+   The startup testbench holds the extracted core and runs 12 ms of the
+   whole circuit. Its largest time step is the deck parameter max_step. At
+   1 us the burst counts and least rise agreed with 500 ns at every corner,
+   but at ss_cold one burst held four p1 edges and two p2 edges, which
+   500 ns did not show (circuit with the hold of 2.6 only). The testbench
+   therefore runs at 500 ns. The runs below are of the present circuit,
+   each started with ``signoff sim signoff/cedstore.toml startup --corner C``
+   and ``--at max_step=250n`` for the half step. The CPU time is that of one
+   run on one thread.
+
+   =======  =========  ========  ======  =========  ========  =========  ========
+   Corner   max_step   Enable    Bursts  Least      Rail      Phases     CPU
+                                         rise       minimum   alternate  time
+   =======  =========  ========  ======  =========  ========  =========  ========
+   tt       500 ns     3.270 ms  10      120.6 mV   1.408 V   1          3.8 min
+   tt       250 ns     3.270 ms  10      121.5 mV   1.398 V   1          7.0 min
+   ss_cold  500 ns     3.525 ms  7       109.6 mV   1.393 V   1          3.7 min
+   ss_cold  250 ns     3.525 ms  8       118.8 mV   1.355 V   1          7.1 min
+   ff_hot   500 ns     3.637 ms  8       150.2 mV   1.397 V   1          3.6 min
+   ff_hot   250 ns     3.637 ms  9       137.9 mV   1.398 V   1          8.0 min
+   =======  =========  ========  ======  =========  ========  =========  ========
+
+   The bursts agree within one and the least rise within 10 % at every
+   corner. At 1 us a run took about 2.5 min. Every burst leads with p1. A
+   few bursts hold one p2 edge more than their p1 edges (one of ten at tt):
+   p2 fell 0.3 us after it rose and rose again 7 us later, near the end of
+   the burst with the rail at 1.43 V. This has not been traced (open).
+
 6. Control and pins
 ===================
 
@@ -403,6 +430,18 @@ block given its own supply or probe. Those earlier runs are not kept.
    with the pin at 0.80 V. A zero-VGS native nfet in cedstore_ctrl now sinks
    about 0.5 nA from the pin. The same case reads 8.2 nA with the pin at
    0.2 mV (row overhead_open, at every corner).
+
+6.2 Bursts end on a cut phase
+   A burst should end only on a finished phase. In the startup testbench at
+   tt (500 ns) every burst ends with p2 high, released 3.2-15.2 us into a
+   half period of about 25 us, because that p2 edge is what takes the rail
+   below VL. Each phase edge draws up to 12 pC from the rail (a step of up to
+   119 mV on 100 pF) as it rises, and the part of that charge which its
+   stages have not passed on when p2 falls early is returned to vss. The
+   control logic should therefore let the phase in progress run to its end
+   after rail_hi is released, and start no new edge after the release. This
+   needs a phase-end signal (clk or one from the drivers) at the control
+   logic, whose ports do not carry one yet.
 
 7. Layout of the core
 =====================
