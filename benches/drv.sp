@@ -47,7 +47,7 @@ xdrv   rail   clk    en     p1     p2     0      cedstore_drv
 set num_threads=1
 save v(clk) v(p1) v(p2) i(vsup)
 
-* The gap read 17-25 % short at a 100 ns step; 50 ns agrees with 25 ns
+* The gap read 17-25 % short at a 100 ns step, and 50 ns agrees with 25 ns
 * within 3 %.
 tran 50n 2.7m 0 50n
 
