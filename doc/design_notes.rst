@@ -76,14 +76,116 @@ block given its own supply or probe. Those earlier runs are not kept.
    of the first p1. The latch is now set from the undelayed p1 request gated
    by the inverted clock, and every burst of the drv testbench starts on p1.
 
-2.3 Driver current depends on how the rail came up (open)
-   The drivers drew 10.4 nA at tt, on a supply of their own in a copy of the
-   drv testbench, whose rail ramps up, against a 6 nA share of the overhead, about 4 nA of it in the RC release
-   delay. In the overhead testbench, which starts from the operating point at
-   full rail, they draw 2.8 nA. The slow nodes of the release delay are the
-   likely cause and have not been traced. The overhead row is met either way.
-   The break-before-make gap is 0.64 us at ff_hot and 2.7 us at ss_cold,
-   outside the 1-2 us aim.
+2.3 Driver current read at too coarse a step
+   The drivers seemed to draw 10.4 nA after a rail ramp and 2.8 nA from an
+   operating point, which pointed at a node of the release delay resting
+   between the rails after a ramp. With the drivers on a supply of their own
+   in a copy of the drv testbench at tt, they drew 8.4 nA after the 10 us
+   ramp and 8.9 nA with the rail at 1.6 V from the start, and between edges
+   no driver node stayed between the rails except the inner nodes of the
+   delay stacks, which carry no current. All of the 0.43 pC that the drivers
+   take in a clock period flows within 7 us of a clock edge. The low figure
+   came from the overhead testbench, whose 1 us step missed most of that
+   charge. A copy of it with the drivers on their own supply read the
+   figures below at tt, so the overhead testbench now runs at a 100 ns step.
+
+   ============  ================  =============
+   Maximum step  Drivers           Whole rail
+   ============  ================  =============
+   1 us          2.75 nA           13.3 nA
+   200 ns        13.3 nA           25.0 nA
+   100 ns        11.0 nA           22.5 nA
+   50 ns         10.6 nA           22.1 nA
+   ============  ================  =============
+
+2.4 Driver current over its share (open)
+   At tt and 20.35 kHz the drivers draw 9.2 nA against the 6 nA share of the
+   overhead budget (copy of the drv testbench at 25 ns, drivers on their own
+   supply). Before the changes of 2.6 and 2.8 they drew 8.8 nA, and the
+   charge of one clock period, from the same copy at a 10 ns step, split as
+   follows.
+
+   =============================================  ==========
+   Part                                           Charge
+   =============================================  ==========
+   release delays (MIM and stack, both phases)    0.233 pC
+   buffers up to the final gate drivers           0.088 pC
+   non-overlap gates                              0.043 pC
+   output stages (unloaded)                       0.038 pC
+   delay inverters                                0.016 pC
+   clock and enable inverters                     0.012 pC
+   total                                          0.432 pC
+   =============================================  ==========
+
+   The overhead row is met (21.7 nA of 40 nA at tt). Each release delay
+   charges its 32 fF MIM and the channels of its stack to the rail once a
+   period and dumps the charge to vss. A delay of 1-2 us from a
+   strong-inversion device at nanoamps needs a channel comparable in charge
+   with the timing capacitor, so the delays can only become much cheaper
+   with a reference current (2.5).
+
+2.5 Break-before-make gap across corners (open)
+   The gap (drv testbench at 50 ns, drivers unloaded) is 1.24 us at tt,
+   3.25 us at ss_cold and 0.65 us at ff_hot, against 1-2 us. At 25 ns it is
+   1.23 us, 3.26 us and 0.67 us. It is set by the stack of thick-oxide pfets
+   that charges the delay node to the threshold of an inverter. From ss_cold to ff_hot the stack's current grows 5.9 times
+   (0.42/4 um at full gate drive), so the gap spreads 5 times where the
+   window allows 2. Among the kit's devices at the same gate drive, only
+   the thin-oxide nfets (2.3 times) would track closely enough, and their
+   current at 1-2 us needs a channel of several picofarads. Three attempts
+   were simulated in copies of the drv testbench at its former 100 ns step,
+   at which the present drivers read 1.04 us, 2.48 us and 0.56 us.
+
+   ==============================================  =======  ========  =======  ========
+   Attempt                                         tt       ss_cold   ff_hot   Drivers
+   ==============================================  =======  ========  =======  ========
+   switch moved to the delay node, stack at rail   0.36 us  1.41 us   none     7.3 nA
+   MIM removed, stack of four or of six            none     0.23 us   none     8.9 nA
+   thin-oxide nfet in the delay inverter           0.86 us  1.87 us   0.61 us  8.7 nA
+   ==============================================  =======  ========  =======  ========
+
+   With the switch at the delay node, the charge held in the stack's
+   channel reaches the delay node at once, and without the MIM the delay
+   node reaches the threshold within a few hundred nanoseconds. The
+   thin-oxide nfet moves the threshold with the pfet stack, which narrows
+   the spread to 3.1 times, and at ss_cold it let a burst start on p2.
+   "none" means that no gap was found (p2 rose before p1 had fallen). A
+   delay current taken from the bias reference (about 1 nA within about
+   30 %) into a timing node of about 10 fF would give a gap set by that
+   current and the rail, with about 15 fC a phase. That needs nbias as a
+   port of the drivers and of the core, which is a change of the
+   architecture and is not made here.
+
+2.6 Double phase edge at the start of a phase
+   In the extracted core, each phase rose, fell back after about 130 ns and
+   rose again 250 ns later, at a 200 ns step and at 20 ns alike. The delay
+   inverter's output falls slowly, so the non-overlap gate was still near its
+   threshold when the phase edge stepped the rail down, and the gate fell
+   back. Once a phase request has risen, its own first buffer node now
+   bypasses and disarms the release input (xpx1h, xnx1h and the same for
+   phase 2), so the request holds until the clock or enable ends it.
+
+2.7 First-phase latch reset in coarse start-up runs
+   In the startup testbench at tt, the first-phase latch (q, qb) fell while
+   run was high, a few microseconds after clk rose, so p2 was held off and p1
+   rose again at the next clock. This happened at a 1 us step with the
+   trapezoidal and with the gear method and at a 200 ns step. In the 200 ns
+   run, q fell within one step as the delay inverter's output fell, with no
+   input of the latch crossing its threshold, while the node between the two
+   set nfets stood at 3.75 V on a 1.70 V rail and several nodes alternated
+   from step to step. The same extracted core on a rail fed through 20 kOhm
+   held the latch through every clock period at 200 ns and at 20 ns. The
+   reset is taken as an artifact of the coarse step, and the latch is
+   not changed for it. With the hold of 2.6 and the set of 2.8, the startup
+   testbench shows alternating phases at 500 ns and at 250 ns (5.12).
+
+2.8 p2 glitch ahead of the first p1
+   With the hold of 2.6, the drv testbench at a 50 ns step let a 19 ns p2
+   pulse through ahead of the first p1 at ss_cold, on a restart while clk
+   was high. The latch was set by x1 and clkb as clk fell, and x1 rose while
+   clkb was still low enough for the non-overlap gate of p2 to conduct. The
+   latch is now set by b1, two gates after x1, and every burst starts on p1
+   at every corner at 50 ns and at 25 ns.
 
 3. Comparators, detector and limit
 ==================================
@@ -577,6 +679,35 @@ block given its own supply or probe. Those earlier runs are not kept.
    one device (1.449 V at 2 us and 1.480 V at 1 us at ss_cold). The testbench
    now runs at 1 us, and its figures agree within 1 mV with a copy at 0.5 us.
 
+5.12 Start-up time step
+   The startup testbench holds the extracted core and runs 12 ms of the
+   whole circuit. Its largest time step is the deck parameter max_step. At
+   1 us the burst counts and least rise agreed with 500 ns at every corner,
+   but at ss_cold one burst held four p1 edges and two p2 edges, which
+   500 ns did not show (circuit with the hold of 2.6 only). The testbench
+   therefore runs at 500 ns. The runs below are of the present circuit,
+   each started with ``signoff sim signoff/cedstore.toml startup --corner C``
+   and ``--at max_step=250n`` for the half step. The CPU time is that of one
+   run on one thread.
+
+   =======  =========  ========  ======  =========  ========  =========  ========
+   Corner   max_step   Enable    Bursts  Least      Rail      Phases     CPU
+                                         rise       minimum   alternate  time
+   =======  =========  ========  ======  =========  ========  =========  ========
+   tt       500 ns     3.270 ms  10      120.6 mV   1.408 V   1          3.8 min
+   tt       250 ns     3.270 ms  10      121.5 mV   1.398 V   1          7.0 min
+   ss_cold  500 ns     3.525 ms  7       109.6 mV   1.393 V   1          3.7 min
+   ss_cold  250 ns     3.525 ms  8       118.8 mV   1.355 V   1          7.1 min
+   ff_hot   500 ns     3.637 ms  8       150.2 mV   1.397 V   1          3.6 min
+   ff_hot   250 ns     3.637 ms  9       137.9 mV   1.398 V   1          8.0 min
+   =======  =========  ========  ======  =========  ========  =========  ========
+
+   The bursts agree within one and the least rise within 10 % at every
+   corner. At 1 us a run took about 2.5 min. Every burst leads with p1. A
+   few bursts hold one p2 edge more than their p1 edges (one of ten at tt):
+   p2 fell 0.3 us after it rose and rose again 7 us later, near the end of
+   the burst with the rail at 1.43 V. This has not been traced (open).
+
 6. Control and pins
 ===================
 
@@ -597,6 +728,18 @@ block given its own supply or probe. Those earlier runs are not kept.
    driven). The current row now stands at tt, where the overhead limit is
    stated, and test_pin_open_low holds the open pin under 0.1 V at every
    corner, which shows that no NOR input sits near its threshold.
+
+6.2 Bursts end on a cut phase
+   A burst should end only on a finished phase. In the startup testbench at
+   tt (500 ns) every burst ends with p2 high, released 3.2-15.2 us into a
+   half period of about 25 us, because that p2 edge is what takes the rail
+   below VL. Each phase edge draws up to 12 pC from the rail (a step of up to
+   119 mV on 100 pF) as it rises, and the part of that charge which its
+   stages have not passed on when p2 falls early is returned to vss. The
+   control logic should therefore let the phase in progress run to its end
+   after rail_hi is released, and start no new edge after the release. This
+   needs a phase-end signal (clk or one from the drivers) at the control
+   logic, whose ports do not carry one yet.
 
 7. Layout of the core
 =====================
