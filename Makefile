@@ -60,13 +60,14 @@ sim: all layout
 CROSS_BENCHES := osc drv cmp det lim leak overhead
 CROSS_CORNERS := ss_cold_high_rail ff_hot_low_rail ff_hot_high_passives ss_cold_low_passives
 CROSS_JOBS    ?= 2
+CROSS_FLAGS   ?=
 
 crossings: $(CROSS_BENCHES:%=build/crossings/%.log)
 
 build/crossings/%.log: all layout
 	mkdir -p build/crossings
 	set -o pipefail; { status=0; for corner in $(CROSS_CORNERS); do \
-		$(SIGNOFF) sim -j $(CROSS_JOBS) sweeps/crossings.toml $* --corner $$corner || status=1; \
+		$(SIGNOFF) sim -j $(CROSS_JOBS) $(CROSS_FLAGS) sweeps/crossings.toml $* --corner $$corner || status=1; \
 	done; exit $$status; } 2>&1 | tee $@
 
 # ----------------------------------------------------------------------------

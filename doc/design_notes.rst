@@ -187,6 +187,16 @@ block given its own supply or probe. Those earlier runs are not kept.
    latch is now set by b1, two gates after x1, and every burst starts on p1
    at every corner at 50 ns and at 25 ns.
 
+2.9 Start-up burst without its first p2 at ff_hot (open)
+   In the sign-off run of the merged circuit (extracted core, startup at
+   500 ns, ff_hot) the burst at 8.93 ms ran p1, p1, p2, p1, its first p2
+   missing, so phases_alternate read 0. The same deck with eight driver nodes
+   (clk, clkb, enb, q, qb, b1, x2, f1) added to its saved vectors ran to burst
+   times up to 30 us apart from the sign-off run and alternated in all seven
+   bursts, with the first-phase latch set early in each. The miss is
+   therefore not yet traced to the circuit or to the integrator, and the row
+   stands in the pending list with its figure.
+
 3. Comparators, detector and limit
 ==================================
 
@@ -679,7 +689,7 @@ block given its own supply or probe. Those earlier runs are not kept.
    one device (1.449 V at 2 us and 1.480 V at 1 us at ss_cold). The testbench
    now runs at 1 us, and its figures agree within 1 mV with a copy at 0.5 us.
 
-5.12 Start-up time step
+5.14 Start-up time step
    The startup testbench holds the extracted core and runs 12 ms of the
    whole circuit. Its largest time step is the deck parameter max_step. At
    1 us the burst counts and least rise agreed with 500 ns at every corner,
@@ -729,7 +739,7 @@ block given its own supply or probe. Those earlier runs are not kept.
    stated, and test_pin_open_low holds the open pin under 0.1 V at every
    corner, which shows that no NOR input sits near its threshold.
 
-6.2 Bursts end on a cut phase
+6.3 Bursts end on a cut phase
    A burst should end only on a finished phase. In the startup testbench at
    tt (500 ns) every burst ends with p2 high, released 3.2-15.2 us into a
    half period of about 25 us, because that p2 edge is what takes the rail

@@ -147,7 +147,125 @@ row says otherwise.
      - project rows vlim_rated, vlim_rated_mc, peak_node_raised,
        peak_cap_raised
 
-3. Runs outside CI
+3. Findings on the first circuit
+================================
+
+The first circuit was read from its netlists and from the waveforms of its
+sign-off run. The table lists the findings V1 to V12 in the same form as
+section 2. Section numbers in the fix column are those of the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At a 1 us step a start-up burst at tt held four p1 edges and no p2
+       edge, while 20 ns showed p1 then p2. The drivers' phases also rose,
+       fell back after 130 ns and rose again (extracted core, 200 ns and
+       20 ns), and at ss_cold a 19 ns p2 pulse led the first p1.
+     - false start-up figures; charge lost on every edge
+     - hold devices keep a phase request once it has risen (2.6), the
+       first-phase latch is set from the first buffer (2.8), startup runs at
+       500 ns and agrees with 250 ns (5.14), and its post script prints the
+       p2 edges of each burst. A burst should end on a finished phase (6.3),
+       which the control logic is to follow.
+     - startup (project row phases_alternate); drv (first_phase) at 50 ns;
+       the half-step runs of 5.14
+   * - V2
+     - VH read 1.857 V at tt on the harvester's 2 V/ms rise and not at all
+       below 1.90 V at ss_cold, and VL read 1.417-1.444 V on a burst's
+       10 V/ms fall.
+     - breaks vh and vl on the rail's own slope
+     - rail-rise kick into the comparator tail, fall kick and armed
+       pull-down at 5 pF, a 4/4 clamp and a long Schmitt feedback device
+       (3.12-3.14); the delay is budgeted from the slopes in 3.12.
+     - det (project rows vh_fast and vl_fast at every corner); vl_fast at
+       ff_hot is 0.2 mV short and pending
+   * - V3
+     - One pump edge at ff_hot took the rail from 1.768 V to 1.41 V, more
+       than the 250 mV window, so most bursts were one or two edges and the
+       rail fell to 1.176 V.
+     - blocks rail_floor and the 1.2 V floor of the comparators
+     - 340 pF of rail decoupling in the core (thick-oxide MOS with MIM
+       beside it) and 13 stages in place of 18 (4.4)
+     - startup on the extracted core (project row rail_floor)
+   * - V4
+     - The ratings testbench read its own initial profile where the limit
+       never tripped, raised test_en through a 50 us rail ramp, and ran the
+       raised-limit case at a 1.85 V rail, while a stopped pump restarts
+       from the 1.9 V limiter.
+     - false ratings figures; the drain rating untested at the limiter
+     - trips counted, extremes read from the first trip or over a falling
+       store below the limit, a 1 ms rail ramp before test_en, and the
+       raised-limit rows at a 1.9 V rail (5.11)
+     - ratings (rows peak_node, peak_cap, peak_node_raised,
+       peak_cap_raised) at every corner
+   * - V5
+     - The limit feeds were sized from the junctions' capacitance at the
+       trip, so the first trip after a charge from empty came 183 mV late
+       at tt.
+     - risks vlim_rated on the first charge
+     - feeds sized 40 % of the way from capacitance to charge, the most
+       that keeps limit_history at tt under 20 mV (3.15)
+     - lim (project row first_trip, pending at 97.5 mV at tt)
+   * - V6
+     - The mid nodes of the series MIM pairs had no DC path, and every
+       testbench preset them at half.
+     - a split set by MIM leakage alone could break the MIM rating
+     - matched picoamp leakers across each half of every pump pair; the
+       store pair's balancing is the user's and is stated in the README
+     - split (project row peak_cap_split, 1 TOhm across either half)
+   * - V7
+     - VLIM at ss_cold was 9.40 V with a mismatch spread that put a high
+       sample near 9.54 V, over vlim_rated.
+     - breaks the drain rating
+     - gmin in lim lowered to 1e-18 S, which had biased every ss_cold
+       figure by 180 mV (3.16), and the 30 samples at ss_cold recorded
+       (3.17)
+     - lim at every corner (vlim_rated); the ss_cold samples of section 4
+   * - V8
+     - test_en had no on-chip default, and an open pin near mid-rail drew
+       894 nA at tt through the NOR.
+     - the harvester's 300 nA cannot carry it
+     - native nfet pull-down on test_en (6.1)
+     - overhead (project rows overhead_open at tt and test_pin_open_low at
+       every corner)
+   * - V9
+     - The drivers drew 10.4 nA after a rail ramp against 2.8 nA from an
+       operating point.
+     - false overhead figure
+     - no node rests between the rails. The 2.8 nA came from a 1 us step
+       that missed most of the edge charge, and overhead now runs at 100 ns
+       (2.3). The drivers' 9.2 nA stays over their 6 nA share (2.4).
+     - overhead at tt; pending row drv_current
+   * - V10
+     - The ring stalled with clk high at ff_hot when en was high through a
+       50 us rail ramp.
+     - start-up could hang
+     - shown to be the integrator at a step near the ring's edge time, not
+       a state of the circuit; osc runs at 200 ns with a 5 mV dip on en
+       (1.4)
+     - osc (project row osc_start_en_high) at every corner
+   * - V11
+     - rail_hi stayed asserted at ss_cold after a 50 us ramp that never
+       reached VH, and limit_history read 49 mV at ss_cold.
+     - false start of the pump; VLIM moves with history
+     - the power-up case no longer reproduces with the present comparator
+       (3.11); limit_history stays pending at 45.2 mV
+     - det (project row det_power_up); lim (limit_history, pending)
+   * - V12
+     - 18 stages carried far more than the store rows need, at a cost in
+       efficiency and edge charge.
+     - lowers efficiency; adds to V3
+     - 13 stages, the least that delivers 20 nA into 7 V at ss_cold (4.4)
+     - pump; steady and eff on the extracted core at every corner
+
+4. Runs outside CI
 ==================
 
 Some findings call for a run that CI does not repeat. The table lists each
@@ -186,3 +304,19 @@ such run as it was made on the schematic, and the ones not made yet.
      - ``signoff sim signoff/cedstore.toml det --corner ss_cold --samples 30``
      - VH 1.730-1.794 V, VL 1.467-1.528 V, hysteresis at least 257 mV, no
        rebound, release after a step 6.5-12.0 us
+   * - V1
+     - ``signoff sim signoff/cedstore.toml startup --corner C`` at the deck's
+       500 ns and with ``--at max_step=250n``, extracted core, at tt, ss_cold
+       and ff_hot
+     - bursts within one and least rise within 10 % at every corner; the
+       figures are in the design notes, 5.14
+   * - V7
+     - ``signoff sim signoff/cedstore.toml lim --corner ss_cold --samples 30``
+     - VLIM 9.031-9.328 V, so the worst sample stays 172 mV under the 9.5 V
+       at which peak_node_raised holds the top node; figures in the design
+       notes, 3.17
+   * - V12
+     - ``signoff sim signoff/cedstore.toml pump --corner C`` with 13 stages
+       and, in a scratch copy, 12 stages
+     - 12 stages deliver 19.7 nA into 7 V at ss_cold, 13 stages 24.0 nA;
+       figures in the design notes, 4.4
