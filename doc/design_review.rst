@@ -320,3 +320,72 @@ such run as it was made on the schematic, and the ones not made yet.
        and, in a scratch copy, 12 stages
      - 12 stages deliver 19.7 nA into 7 V at ss_cold, 13 stages 24.0 nA;
        figures in the design notes, 4.4
+
+5. Crossings
+============
+
+Each block's shortest testbench was run once at the crossings of the
+specification's ranges (``make crossings``, corners in
+``sweeps/crossings.toml``): slow and cold with the 1.85 V rail
+(ss_cold_high_rail), fast and hot with the 1.40 V rail (ff_hot_low_rail),
+and the passives against the transistors (ff_hot_high_passives,
+ss_cold_low_passives). The osc runs are of the present oscillator and bias.
+The drv, cmp, det, lim, leak and overhead runs are of the present circuit,
+at nominal (``CROSS_FLAGS=--samples 0``), and leak holds the extracted core.
+The table gives the main figures and every miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 22 23 23
+
+   * - Bench
+     - ss_cold_high_rail
+     - ff_hot_low_rail
+     - ff_hot_high_passives
+     - ss_cold_low_passives
+   * - osc
+     - starts at every ramp, 15.9 kHz
+     - starts at every ramp, 23.5 kHz
+     - starts at every ramp, 14.6 kHz
+     - starts at every ramp, 29.6 kHz
+   * - drv
+     - 16.0 nA, gap 1.01 us, first p1
+     - 17.8 nA, gap 1.36 us, first p1
+     - 46.8 nA, gap 0.79 us, **a burst started on p2** (first_phase 0):
+       after the 4 us drop of en at 2.520 ms, with clk high, p2 rose at
+       2.5357 ms, 0.5 us ahead of p1
+     - 13.6 nA, gap 2.61 us, first p1
+   * - cmp
+     - 0.56 nA, offset -0.63 mV, delay 159 us
+     - 26.1 nA, offset -0.83 mV, delay 3.1 us
+     - 26.1 nA, offset -0.76 mV, delay 3.0 us
+     - 0.55 nA, offset -0.29 mV, delay 138 us
+   * - det
+     - VH 1.757 V, VL 1.500 V, fast 1.784 V and 1.477 V
+     - VH 1.769 V, VL 1.498 V, fast 1.767 V and **1.4498 V** (vl_fast)
+     - VH 1.768 V, VL 1.498 V, fast 1.766 V and 1.460 V
+     - VH 1.760 V, VL 1.501 V, fast 1.792 V and 1.471 V
+   * - lim
+     - VLIM 9.203 V, **history 45.4 mV**, **first trip from empty 132 mV
+       late**
+     - VLIM 9.247 V, history 0.1 mV, first trip -1.7 mV
+     - VLIM 9.248 V, history 0.8 mV, first trip -7.7 mV
+     - **no figure**: the first trip from empty did not come within the
+       ramp's 0.25 V past the slow trip, and the other figures rest on it
+   * - leak
+     - 0.0085 nA
+     - 0.0080 nA
+     - 0.0129 nA
+     - 0.0032 nA
+   * - overhead
+     - 18.6 nA, clock running (the 1.85 V rail is above VH); pin open
+       19.1 nA at 1.5 mV
+     - 100.3 nA at 22.8 kHz; pin open 84.5 nA with the clock stopped (the
+       1.40 V rail is below VL), pin at 31 uV
+     - 155.9 nA at 14.2 kHz; pin open 156.2 nA at 41 uV
+     - 16.2 nA at 29.1 kHz; pin open 3.3 nA with the clock stopped, pin at
+       1.1 mV
+
+The misses that are not already pending rows of the sign-off (vl_fast,
+limit_history, first_trip) stand in the pending list as crossing rows. The
+overhead limit is stated at tt, so the hot figures are recorded, not judged.

@@ -1,7 +1,7 @@
 # cedstore
 
 cedstore is a store-charger IP for a wireless-powered sensor tag on SKY130. A
-clocked 18-stage Dickson pump of diode-connected pfet_g5v0d10v5 devices, each
+clocked 13-stage Dickson pump of diode-connected pfet_g5v0d10v5 devices, each
 in its own bulk-switched n-well, lifts charge from the harvester's 1.40-1.85 V
 rail into an on-chip store above 7 V. It runs in hysteretic bursts under a rail
 detector, and a store-limit comparator stops it near 9.25 V, below the 10.5 V
@@ -20,6 +20,9 @@ inside a hysteretic window. The move from 90 nm to SKY130 changed four things:
 - The high-threshold leakage devices of the original become stacked
   long-channel devices.
 - A store limit stops the pump below the 10.5 V drain rating.
+- The pump has 13 stages, the least that delivers 20 nA into a 7 V store at
+  ss_cold, and the core holds 340 pF of rail decoupling, so that one pump
+  edge steps the rail by less than half the detector's window.
 
 ## 1. Block diagram
 
@@ -36,7 +39,10 @@ inside a hysteretic window. The move from 90 nm to SKY130 changed four things:
 ```
 
 The control law is `run = !full & (rail_hi | test_en)`. Every block is one
-hand-written SPICE subcircuit in `spice/`, and the top cell is `cedstore`. The
+hand-written SPICE subcircuit in `spice/`, and the top cell is `cedstore`.
+The drivers, the pump and the rail decoupling form cedstore_core, which is
+drawn in Magic Tcl from the kit's device generators (`layout/`), and every
+testbench that holds the core simulates its extracted netlist. The
 store is not part of the top cell. A testbench builds it from cap_mim_m3_1 as
 a series pair of at least 100 pF.
 
@@ -47,80 +53,117 @@ The top cell has the following ports.
 | rail | supply | harvester rail, 1.40-1.85 V |
 | store | output | store capacitor, up to VLIM |
 | vref | input | 0.5 V reference, through 1 MOhm |
-| test_en | input | forces the pump on past the rail detector |
+| test_en | input | forces the pump on past the rail detector; pulled low inside the IP when open |
 | run | output | pump enable |
 | full | output | store at VLIM; gates the pump in every mode |
 | vss | supply | ground |
 
 ## 2. Results
 
-Every figure below is from the schematic, with estimated wire loads and MIM
-bottom plates, in the sign-off run of this revision (`make test`, which runs
-`signoff run signoff/cedstore.toml` at tt, ss_cold and ff_hot and 30
-fixed-seed mismatch samples at tt). Nothing is extracted yet. The table gives
-the worst figure of each row of the specification over its corners.
+The figures below come from the sign-off run `make test` (`signoff run
+signoff/cedstore.toml`, with `signoff run signoff/core.toml` for the core's
+DRC, LVS and leakage) on the revision that added this table. The core is the
+extracted layout wherever a testbench holds it (steady, eff, ratings, split,
+startup, leak). The detector, limit, comparator, bias, oscillator and logic
+are always schematics with estimated wire loads. The drivers alone (drv,
+overhead) are schematics too. Each row gives the worst figure over
+tt, ss_cold and ff_hot, and over 30 fixed-seed mismatch samples at tt for
+the _mc rows.
 
-| Row | Limit | Worst figure | Corner | Status |
+| Row | Limit | Worst figure (corner) | Source | Status |
 |---|---|---|---|---|
-| store_v_tt, store voltage at 1.6 V and 4 nA | at least 7.0 V | 9.28 V | tt | met |
-| store_v, every corner | at least 7.0 V | 9.27 V (tt 9.28 V, ss_cold 9.35 V) | ff_hot | met |
-| efficiency, 7 V store, 20 nA | at least 12 % | 15.9 % (tt 19.0 %, ss_cold 16.5 %) | ff_hot | met |
-| overhead current | at most 40 nA | 13.3 nA | tt | met |
-| VH | 1.70-1.85 V | 1.752-1.766 V | all | met |
-| VL | 1.45-1.58 V | 1.492-1.498 V | all | met |
-| hysteresis | at least 120 mV | 254 mV | ff_hot | met |
-| VH, VL, hysteresis over 30 samples | as above | 1.729-1.793 V, 1.466-1.521 V, 261 mV | tt | met |
-| VLIM | 9.0-10.0 V | 9.25-9.40 V | all | met |
-| VLIM over 30 samples | 9.0-10.0 V | 9.11-9.39 V | tt | met |
-| store divider at 10 V | at most 1 nA | 0.72 nA | ff_hot | met |
-| peak pump node | at most 10.5 V | 9.97 V | ff_hot | met |
-| peak MIM voltage | at most 5.0 V | 4.65 V | ff_hot | met |
-| reference and ring start, 10 us and 10 ms ramps | 1 | 1 | all | met |
-| start-up, first enable | at most 10 ms | 1.13 ms | ss_cold | met |
-| start-up, bursts | at least 3 | 21 (tt 35, ff_hot 34) | ss_cold | met |
-| start-up, least store rise | at least 1 mV | 18.7 mV (tt 35.0 mV, ff_hot 27.9 mV) | ss_cold | met |
-| leakage back through the stopped pump | at most 1 nA | 0.012 nA | ff_hot | met |
+| store_v_tt, store at 1.6 V and 4 nA | at least 7.0 V | 9.20 V (tt) | extracted core | met |
+| store_v, every corner | at least 7.0 V | 9.11 V (ss_cold; tt 9.20 V, ff_hot 9.25 V) | extracted core | met |
+| efficiency, 7 V store, 20 nA | at least 12 % | 17.2 % (ff_hot; tt 20.7 %, ss_cold 19.6 %) | extracted core | met |
+| overhead current | at most 40 nA | 23.8 nA (tt) | schematic | met |
+| VH | 1.70-1.85 V | 1.757-1.770 V | schematic | met |
+| VL | 1.45-1.58 V | 1.493-1.500 V | schematic | met |
+| hysteresis | at least 120 mV | 258 mV (ss_cold) | schematic | met |
+| VH, VL, hysteresis over 30 samples | as above | 1.732-1.796 V, 1.458-1.518 V, 266 mV | schematic | met |
+| VLIM | 9.0-10.0 V | 9.20-9.25 V | schematic | met |
+| VLIM over 30 samples | 9.0-10.0 V | 9.07-9.37 V | schematic | met |
+| store divider at 10 V | at most 1 nA | 0.72 nA (ff_hot) | schematic | met |
+| peak pump node | at most 10.5 V | 9.89 V (ff_hot) | extracted core | met |
+| peak MIM voltage | at most 5.0 V | 4.64 V (ff_hot) | extracted core | met |
+| reference and ring start, 10 us and 10 ms ramps | 1 | 1 | schematic | met |
+| start-up, first enable | at most 10 ms | 4.13 ms (ff_hot) | extracted core | met |
+| start-up, bursts | at least 3 | 7 (ff_hot; tt 11, ss_cold 10) | extracted core | met |
+| start-up, least store rise | at least 1 mV | 89.2 mV (ss_cold) | extracted core | met |
+| leakage back through the stopped pump | at most 1 nA | 0.013 nA (ff_hot) | extracted core | met |
 | model against transistors | at most 150 mV | not built | | pending |
 | control logic testbench, reset test, flow | 0 failures, 0 unknowns, no negative slack | not built | | pending |
-| stretch: efficiency | at least 20 % | 19.0 % | tt | missed (stretch) |
-| stretch: store voltage | at least 8.0 V | 9.28 V | tt | met |
+| stretch: efficiency | at least 20 % | 20.7 % (tt) | extracted core | met |
+| stretch: store voltage | at least 8.0 V | 9.20 V (tt) | extracted core | met |
 
-In the start-up testbench the rail must stay above 1.2 V, the least rail at
-which the blocks are meant to be shown to work, and a project row holds that.
-At ff_hot the rail falls to 1.18 V, and the comparator is so far shown to work
-only down to 1.3 V, so the start-up figures are not yet backed at every
-corner. The project adds rows of its own beside the specification's, and
-`signoff/pending` lists every row that is not met, with its figure and reason.
+The overhead figure is the average rail current over 20 clock periods of a
+transient that starts after a 1 ms rail ramp, with test_en raised after the
+ramp, not an operating point, because some nodes of the blocks rest
+elsewhere after a ramp. The testbench runs at a 100 ns step, which the
+drivers' edge charge needs.
 
-| Project row | Limit | Worst figure | Corner |
-|---|---|---|---|
-| first_phase, every burst starts on p1 | 1 | 1 | all |
-| clock_range, oscillator frequency | 12-40 kHz | 14.6-29.7 kHz | all |
-| vlim_rated, VLIM for the drain rating | at most 9.5 V | 9.40 V (9.39 V over 30 samples) | ss_cold |
-| no_rebound, detector after a rail step | 0 | 0 (30 samples too) | all |
-| peak_node_raised, trip at 9.5 V and a 1.85 V rail | at most 10.5 V | 10.52 V | ss_cold (pending) |
-| peak_cap_raised | at most 5.0 V | 4.84 V | ss_cold |
-| limit_history, trip against store history | at most 20 mV | 49.3 mV | ss_cold (pending) |
-| rail_floor, least rail in start-up | at least 1.2 V | 1.18 V | ff_hot (pending) |
+The project adds rows of its own beside the specification's. The table gives
+their worst figures in the same run.
+
+| Project row | Limit | Worst figure (corner) | Source | Status |
+|---|---|---|---|---|
+| first_phase, every driver burst starts on p1 | 1 | 1 | schematic | met |
+| phases_alternate, start-up bursts alternate p1 and p2 | 1 | 0 (ff_hot) | extracted core | pending |
+| osc_start_en_high, ring starts with en high through a 50 us ramp | 1 | 1 | schematic | met |
+| clock_range, oscillator frequency | 12-40 kHz | 14.6-29.7 kHz | schematic | met |
+| overhead_open, test pin open | at most 40 nA | 10.5 nA (tt) | schematic | met |
+| test_pin_open_low, open test pin | at most 0.1 V | 1.1 mV (ss_cold) | schematic | met |
+| no_rebound, detector after a rail step (also 30 samples) | 0 | 0 | schematic | met |
+| vh_fast, VH on the harvester's 2 V/ms rise | 1.70-1.85 V | 1.784 V (ss_cold) | schematic | met |
+| vl_fast, VL on a burst's 10 V/ms fall | 1.45-1.58 V | 1.4498 V (ff_hot) | schematic | pending |
+| det_power_up, detector after a 50 us power-up | 0 | 0 | schematic | met |
+| vlim_rated, VLIM for the drain rating (also 30 samples) | at most 9.5 V | 9.25 V (9.37 V over samples) | schematic | met |
+| peak_node_raised, trip at 9.5 V and a 1.9 V rail | at most 10.5 V | 10.36 V (ss_cold) | extracted core | met |
+| peak_cap_raised | at most 5.0 V | 4.77 V (ss_cold) | extracted core | met |
+| peak_cap_split, 1 TOhm across either half of a pair | at most 5.0 V | 4.87 V (ss_cold) | extracted core | met |
+| limit_history, trip against store history | at most 20 mV | 45.2 mV (ss_cold) | schematic | pending |
+| first_trip, first trip after a charge from empty | within 50 mV | 122.9 mV (ss_cold; tt 97.5 mV) | schematic | pending |
+| rail_floor, least rail in start-up | at least 1.2 V | 1.41 V (ff_hot) | extracted core | met |
+
+`signoff/pending` lists every row that is not met, with its figure and
+reason, and every part not yet built. Two planted circuit faults (the bias
+reference's start-up pulling only its gate line, and the detector comparing
+the wrong tap) and one planted layout fault (a dropped via on a phase line) are
+caught by the sign-off runs. The crossings of the specification's ranges and
+the longer runs are recorded in `doc/design_review.rst`.
 
 ## 3. Use
 
-The project needs the `signoff` command of this machine, ngspice, Python 3
-and the sky130A kit under `PDK_ROOT`.
+The project needs these tools: the `signoff` command of this machine, which
+is the project's sign-off, ngspice, Magic and KLayout for the core's layout,
+Python 3, GNU make and patch, and the sky130A kit under `PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
 | `make` | regenerates the pump netlist and the testbench includes from their scripts |
+| `make layout` | draws cedstore_core into `build/layout/cedstore_core.gds` and checks its MIMs |
 | `make sim` | runs the whole circuit at the typical corner and prints the store voltage and the efficiency |
-| `make test` | runs what CI runs: the unit tests of the measurement scripts, then `signoff run signoff/cedstore.toml` |
+| `make crossings` | runs each block's shortest testbench at the crossings of the specification's ranges, outside CI |
+| `make test` | runs what CI runs: the unit tests, then `signoff run` on `signoff/core.toml` and `signoff/cedstore.toml` |
 
 `signoff run` ends with one line, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every check that failed stands in `signoff/pending`,
 which CI prints.
 
+The store is the user's. It must be a series pair of cap_mim_m3_1 of at
+least 100 pF, because one MIM holds only 5.0 V and the store reaches about
+9.4 V. A series pair has no DC path to its mid node, so the split follows
+the leakage of the two halves. The user must hold the mid node at half the
+store, for example with two equal reverse-biased diodes or matched picoamp
+leakers across the halves, far above the MIM leakage and far below the
+load. The pump's own pairs carry such leakers, and the split testbench shows
+that they hold each half under 5.0 V with 1 TOhm across the other half.
+test_en may be left open, and a pull-down inside the IP then holds it low.
+A step-down regulator will serve the tag from the store.
+
 ## 4. Documents
 
 | Document | Contents |
 |---|---|
-| `doc/design_review.rst` | the review of the plan, each finding with its fix and its testbench |
+| `doc/design_review.rst` | the findings on the plan and on the first circuit, each with its fix and its testbench, and the runs made outside CI, the crossings among them |
 | `doc/design_notes.rst` | design failures met on the way, with cause and fix |
+| `doc/cedstore_core.png` | the drawn core, made by `layout/cedstore_core_png.py` |
