@@ -63,7 +63,11 @@ set tend_value = "$&tend"
 set ts0_value = "$&ts0"
 alterparam toff = $tcut_value
 reset
-tran 1u $tend_value
+
+* The rail charge moves by 11 % between a 1 us and a 0.5 us step and by
+* 3.4 % between 0.5 us and 0.25 us, because the phase edges take about
+* 0.5 us, so the step is held at 0.5 us.
+tran 1u $tend_value 0 0.5u
 
 meas tran m_ta when v(xdut.clk)=v(mid) rise=1 td=$settle_value > /dev/null
 meas tran m_tb when v(xdut.clk)=v(mid) rise=21 td=$settle_value > /dev/null

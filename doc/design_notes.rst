@@ -718,6 +718,27 @@ block given its own supply or probe. Those earlier runs are not kept.
    p2 fell 0.3 us after it rose and rose again 7 us later, near the end of
    the burst with the rail at 1.43 V. This has not been traced (open).
 
+5.15 Efficiency read at too coarse a step
+   The efficiency testbench ran at a 1 us step, as long as the pump's phase
+   edges. Copies of its tt run (extracted core) at smaller steps read the
+   figures below, so the rail charge per period was 11 % high at 1 us and the
+   efficiency 2.9 points low. The testbench now runs at 0.5 us, which agrees
+   with 0.25 us within 0.5 points.
+
+   ========  ===========  ============  ==========
+   Step      Rail charge  Store charge  Efficiency
+   ========  ===========  ============  ==========
+   1 us      1026.4 pC    49.9 pC       20.7 %
+   0.5 us    917.3 pC     51.0 pC       23.6 %
+   0.25 us   885.7 pC     50.3 pC       24.1 %
+   ========  ===========  ============  ==========
+
+   The ratings testbench at ss_cold with the trip raised to 9.5 V and a
+   1.9 V rail read a top node of 10.363 V and a MIM voltage of 4.767 V at its
+   1 us step, and 10.356 V and 4.767 V in a copy at 0.5 us, so it stays at
+   1 us. The same check has not been made for steady and split, which also
+   run at 1 us (pending list, step_check).
+
 6. Control and pins
 ===================
 
