@@ -723,7 +723,10 @@ block given its own supply or probe. Those earlier runs are not kept.
    edges. Copies of its tt run (extracted core) at smaller steps read the
    figures below, so the rail charge per period was 11 % high at 1 us and the
    efficiency 2.9 points low. The testbench now runs at 0.5 us, which agrees
-   with 0.25 us within 0.5 points.
+   with 0.25 us within 0.5 points. The sign-off run at 0.5 us then read
+   24.2 % at tt against 23.6 % for the copy. The two differ only in comments
+   and in the extraction run, so about 0.6 points is the spread of runs that
+   should agree.
 
    ========  ===========  ============  ==========
    Step      Rail charge  Store charge  Efficiency

@@ -60,9 +60,11 @@ The top cell has the following ports.
 
 ## 2. Results
 
-The figures below come from the sign-off run `make test` (`signoff run
+The figures below come from sign-off runs of `make test` (`signoff run
 signoff/cedstore.toml`, with `signoff run signoff/core.toml` for the core's
-DRC, LVS and leakage) on the revision that added this table. The core is the
+DRC, LVS and leakage). The efficiency rows come from the run with the
+efficiency testbench at its present 0.5 us step, and the other rows from the
+run just before that change, in which every other testbench was the same. The core is the
 extracted layout wherever a testbench holds it (steady, eff, ratings, split,
 startup, leak). The detector, limit, comparator, bias, oscillator and logic
 are always schematics with estimated wire loads. The drivers alone (drv,
@@ -74,7 +76,7 @@ the _mc rows.
 |---|---|---|---|---|
 | store_v_tt, store at 1.6 V and 4 nA | at least 7.0 V | 9.20 V (tt) | extracted core | met |
 | store_v, every corner | at least 7.0 V | 9.11 V (ss_cold; tt 9.20 V, ff_hot 9.25 V) | extracted core | met |
-| efficiency, 7 V store, 20 nA | at least 12 % | 18.0 % (ff_hot; tt 23.6 %, ss_cold 20.5 %) | extracted core | met |
+| efficiency, 7 V store, 20 nA | at least 12 % | 18.0 % (ff_hot; tt 24.2 %, ss_cold 20.5 %) | extracted core | met |
 | overhead current | at most 40 nA | 23.8 nA (tt) | schematic | met |
 | VH | 1.70-1.85 V | 1.757-1.770 V | schematic | met |
 | VL | 1.45-1.58 V | 1.493-1.500 V | schematic | met |
@@ -92,7 +94,7 @@ the _mc rows.
 | leakage back through the stopped pump | at most 1 nA | 0.013 nA (ff_hot) | extracted core | met |
 | model against transistors | at most 150 mV | not built | | pending |
 | control logic testbench, reset test, flow | 0 failures, 0 unknowns, no negative slack | not built | | pending |
-| stretch: efficiency | at least 20 % | 23.6 % (tt) | extracted core | met |
+| stretch: efficiency | at least 20 % | 24.2 % (tt) | extracted core | met |
 | stretch: store voltage | at least 8.0 V | 9.20 V (tt) | extracted core | met |
 
 The overhead figure is the average rail current over 20 clock periods of a
