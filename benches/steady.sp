@@ -22,6 +22,10 @@ cedstore steady: store voltage at a 1.6 V rail and 4 nA, 10 pF store
 .param vst   = 7.0
 .param rhold = 1k
 
+* largest time step of the settling runs; half of it is the step check
+.param max_step = 1u
+.csparam max_step = {max_step}
+
 * a rail ramp at the harvester's pace; a 50 us ramp with test_en already
 * asserted leaves the ring stalled at ff_hot
 vsupply  supply  0       pwl(0 0 1m {vdd})
@@ -81,12 +85,12 @@ echo "level_v = $&level"
 alterparam rhold = 1e15
 alterparam vst = $vlow_value
 reset
-tran 1u $tend_value
+tran 1u $tend_value 0 $&max_step
 wrdata steady_low.txt v(store) v(full)
 
 alterparam vst = $vhigh_value
 reset
-tran 1u $tend_value
+tran 1u $tend_value 0 $&max_step
 wrdata steady_high.txt v(store) v(full)
 .endc
 .end

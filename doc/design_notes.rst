@@ -739,8 +739,12 @@ block given its own supply or probe. Those earlier runs are not kept.
    The ratings testbench at ss_cold with the trip raised to 9.5 V and a
    1.9 V rail read a top node of 10.363 V and a MIM voltage of 4.767 V at its
    1 us step, and 10.356 V and 4.767 V in a copy at 0.5 us, so it stays at
-   1 us. The same check has not been made for steady and split, which also
-   run at 1 us (pending list, step_check).
+   1 us. The steady testbench takes its largest step of the settling runs
+   from the deck parameter max_step (1 us). At tt (extracted core) the
+   sign-off run read 9.2026 V and 9.2143 V from the low and high starts, and
+   ``signoff sim signoff/cedstore.toml steady --corner tt --at max_step=500n``
+   read 9.2022 V and 9.2136 V, so steady stays at 1 us. The split testbench
+   is an operating point, with no time step.
 
 6. Control and pins
 ===================
