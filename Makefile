@@ -14,7 +14,8 @@ PROFILES  := benches/pump_profile.inc benches/pump_profile_core.inc benches/pump
 SPLIT     := benches/split_hold.inc benches/split_meas.inc
 GENERATED := spice/cedstore_pump.spice $(PROFILES) $(SPLIT) benches/ratings_meas.inc benches/ratings_save.inc
 
-.PHONY: all layout sim crossings unit signoff signoff-core test clean
+.PHONY: all layout sim crossings sweeps sweep-rail sweep-eff startup-run plots plot-model datasheet \
+        unit signoff signoff-core test clean
 
 # ----------------------------------------------------------------------------
 # Sources generated from scripts
@@ -69,6 +70,68 @@ build/crossings/%.log: all layout
 	set -o pipefail; { status=0; for corner in $(CROSS_CORNERS); do \
 		$(SIGNOFF) sim -j $(CROSS_JOBS) $(CROSS_FLAGS) sweeps/crossings.toml $* --corner $$corner || status=1; \
 	done; exit $$status; } 2>&1 | tee $@
+
+# ----------------------------------------------------------------------------
+# Sweeps for the datasheet, run outside CI and recorded in doc/sweeps
+# ----------------------------------------------------------------------------
+
+SWEEP_JOBS   ?= 2
+SWEEP_RAILS  := 1.4,1.5,1.6,1.7,1.8,1.85
+SWEEP_STORES := 3,4,5,6,7,8,9
+SWEEP_LOADS  := 2,4,10,20,40,60,100
+SIM_RUNS     := build/signoff/cedstore.sim
+
+RAIL_SWEEP  := $(SIGNOFF) sim -j $(SWEEP_JOBS) --samples 0 $(CONFIG) steady --corner tt --at vdd=$(SWEEP_RAILS)
+STORE_SWEEP := $(SIGNOFF) sim -j $(SWEEP_JOBS) --samples 0 $(CONFIG) eff --corner tt --at vst=$(SWEEP_STORES)
+
+sweeps: sweep-rail sweep-eff
+
+# A failed point is recorded too, and the target then fails.
+sweep-rail: all layout
+	mkdir -p build/sweeps doc/sweeps
+	set -o pipefail; $(RAIL_SWEEP) 2>&1 | tee build/sweeps/rail.log; \
+	status=$$?; \
+	$(PYTHON) scripts/record_sweep.py rail $(SIM_RUNS).steady/spec/steady doc/sweeps/rail.csv \
+		--command "$(RAIL_SWEEP)" --printed build/sweeps/rail.log --table doc/sweeps/rail.inc && exit $$status
+
+sweep-eff: all layout
+	mkdir -p build/sweeps doc/sweeps
+	set -o pipefail; $(STORE_SWEEP) 2>&1 | tee build/sweeps/eff.log; \
+	status=$$?; \
+	$(PYTHON) scripts/record_sweep.py store $(SIM_RUNS).eff/spec/eff doc/sweeps/eff_store.csv \
+		--command "$(STORE_SWEEP)" --printed build/sweeps/eff.log --table doc/sweeps/eff_store.inc && \
+	$(PYTHON) scripts/record_sweep.py load $(SIM_RUNS).eff/spec/eff doc/sweeps/eff_load.csv \
+		--command "$(STORE_SWEEP)" --loads $(SWEEP_LOADS) --table doc/sweeps/eff_load.inc && exit $$status
+
+# ----------------------------------------------------------------------------
+# Datasheet: results table and curves from recorded runs
+# ----------------------------------------------------------------------------
+
+# SIGNOFF_RUN holds cedstore/ and core/ of a whole sign-off run (make test).
+SIGNOFF_RUN   ?= build/signoff
+RESULTS_LABEL ?=
+STARTUP_RUN   ?= $(SIM_RUNS).startup/spec/startup/tt
+MODEL_RUN     ?= $(SIM_RUNS).model/spec/model/tt_vdd_1.6
+
+datasheet:
+	$(PYTHON) scripts/datasheet_results.py $(SIGNOFF_RUN) doc/datasheet_results.inc \
+		$(if $(RESULTS_LABEL),--label "$(RESULTS_LABEL)")
+
+startup-run: all layout
+	$(SIGNOFF) sim -j 2 --samples 0 $(CONFIG) startup --corner tt
+
+# The plots need matplotlib and numpy.
+plots:
+	$(PYTHON) scripts/datasheet_plots.py startup $(STARTUP_RUN) doc/plot_startup.png \
+		--source "startup testbench at tt, extracted core, 500 ns step (make startup-run)"
+	$(PYTHON) scripts/datasheet_plots.py efficiency doc/sweeps/eff_store.csv doc/sweeps/eff_load.csv \
+		doc/plot_efficiency.png
+	$(PYTHON) scripts/datasheet_plots.py thresholds $(SIGNOFF_RUN)/cedstore/spec/values.csv \
+		doc/plot_thresholds.png --source "det and lim testbenches, schematic, sign-off run (make test)"
+
+plot-model:
+	$(PYTHON) scripts/datasheet_plots.py model $(MODEL_RUN)/model_charge.csv doc/plot_model_charge.png \
+		--source "model testbench at tt, real-number model in Icarus, 1 nF store"
 
 # ----------------------------------------------------------------------------
 # What CI runs
