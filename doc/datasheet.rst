@@ -1,0 +1,434 @@
+.. ===========================================================================
+.. datasheet.rst  cedstore store charger datasheet
+.. ===========================================================================
+
+=====================================
+cedstore store charger for SKY130
+=====================================
+
+1. Description
+==============
+
+cedstore charges an on-chip store capacitor to above 7 V from the
+intermediate rail of a wireless-powered sensor tag. A clocked 13-stage
+Dickson pump of diode-connected pfet_g5v0d10v5 devices lifts charge from the
+harvester's 1.40-1.85 V rail into the store. It runs in hysteretic bursts
+under a rail detector, which starts the pump when the rail rises through VH
+(1.75 V) and stops it when the rail falls through VL (1.50 V), so the pump
+never draws more than the harvester can give. A store-limit comparator stops
+the pump at VLIM (9.25 V), below the 10.5 V drain rating of the pump devices.
+The oscillator, drivers and both comparators draw about 24 nA from the rail.
+
+The IP is hand-written SPICE on the sky130A kit. The drivers, the pump and
+the rail decoupling form one core, which is drawn in Magic from the kit's
+device generators and simulated from its extracted netlist wherever a
+testbench holds it. The store itself belongs to the user (section 9).
+
+The main figures at the typical corner (tt, 1.6 V rail, 27 C) are listed
+below. Section 6 gives every row over the corners, and each figure here
+names the run that made it.
+
+=============================================  ===========  ==========================================
+Quantity                                       Typical      Run (netlist)
+=============================================  ===========  ==========================================
+Store voltage, 1.6 V rail, 4 nA load           9.20 V       sign-off, steady at tt (extracted core)
+Efficiency, 7 V store, 20 nA load              24.2 %       ``make sweep-eff``, 7 V point (extracted core)
+Rail current of the overhead blocks            23.8 nA      sign-off, overhead at tt (schematic)
+VH, VL                                         1.770 V,     sign-off, det at tt (schematic)
+                                               1.493 V
+Store limit VLIM                               9.247 V      sign-off, lim at tt (schematic)
+Clock frequency                                20.5 kHz     sign-off, osc at tt (schematic)
+First pump enable from empty                   3.44 ms      ``make startup-run`` (extracted core)
+Store leakage through the stopped pump         0.013 nA     sign-off, leak at ff_hot (extracted core)
+Core area                                      0.518 mm2    sign-off of the core (layout)
+=============================================  ===========  ==========================================
+
+2. Block diagram and operation
+==============================
+
+The top cell ``cedstore`` holds the blocks below. The harvester is not part
+of the IP, and the testbenches model it as shown.
+
+.. code-block:: text
+
+    harvester (testbench): 300 nA || 20 MOhm || 1.9 V limiter || 100 pF
+         |
+       rail --+-------------+---------------+------------------------------------+
+              |             |               |                                    |
+            [det] rail_hi [ctrl] run --> [osc] clk --> [drv] p1,p2 --> [pump] --+--> store
+              |             ^   ^           ^                                    |
+            vref    full ---+   test_en   [bias] nbias     [decap] 340 pF        |
+              |       ^                                                          |
+              +---- [lim] <--------------------------------------------------------+
+
+               |<------------- cedstore_core: drv, pump, decap ------------->|
+
+The control law is ``run = !full & (rail_hi | test_en)``. While run is
+high, the oscillator runs near 20 kHz and the drivers switch the flying
+capacitors in two non-overlapping phases. Every burst starts with p1, the
+phase that lifts the last flying capacitor, so the store rises in every
+burst however short. When run falls, clk parks low and both phases fall.
+
+In normal operation the harvester charges the rail until it passes VH. The
+detector then asserts rail_hi, and each phase edge draws charge from the
+rail into the pump until the rail falls through VL, which ends the burst.
+The 340 pF of decoupling in the core keeps the step of one phase edge under
+half of the detector's window. With an empty store each burst lasts about
+two clock periods. At a 7 V store the running pump draws about 0.88 uA from
+the rail (efficiency testbench at tt), three times the 300 nA of the
+harvester model, so the pump goes on in bursts until the limit stops it.
+
+The limit compares a tap of the store divider with the same 0.5 V reference.
+When the store reaches VLIM, full stops the pump in every mode, the test
+mode included, and releases it once the load has drawn the store back below
+the trip. With test_en asserted the pump runs regardless of the
+rail detector. The pin may be left open, since a pull-down in the IP holds
+it low.
+
+The blocks are listed below.
+
+==============  ============================================================
+Cell            Function
+==============  ============================================================
+cedstore_bias   self-cascode PTAT reference of about 1 nA, starving current
+                for the oscillator, with its own start-up
+cedstore_osc    three-stage current-starved ring with stacked diode
+                devices and regeneration stages, clk parked low while run
+                is low
+cedstore_drv    two-phase non-overlapping drivers with a first-phase latch
+cedstore_pump   13-stage Dickson pump, bulk-switched pfet_g5v0d10v5 diodes,
+                flying capacitors of cap_mim_m3_1, series pairs from stage 7
+cedstore_decap  340 pF of rail decoupling, thick-oxide MOS beside MIM
+cedstore_cmp    subthreshold comparator with a zero-VGS tail and kicks
+                driven by rail moves
+cedstore_det    rail detector, 21-element stacked-MOS divider, tap 6 while
+                low (VH) and tap 7 while high (VL)
+cedstore_lim    store limit, 37-element stacked-MOS divider at tap 2 with a
+                MIM divider of the same ratio beside it
+cedstore_ctrl   two NOR gates of the kit's standard cells and the test pin's
+                pull-down
+==============  ============================================================
+
+3. Pins
+=======
+
+The top cell has the pins below, in subcircuit order. Logic levels are those
+of the rail.
+
+=========  =========  ====================  ===============================================
+Pin        Direction  Range                 Function
+=========  =========  ====================  ===============================================
+rail       supply     1.40-1.85 V           harvester rail, which feeds every block
+store      output     0 V to VLIM           store capacitor, up to about 9.4 V peak
+vref       input      0.5 V through 1 MOhm  reference of both comparators
+test_en    input      0 V to rail           forces the pump on past the rail detector,
+                                            held low in the IP when open (about 0.5 nA)
+run        output     0 V to rail           pump enable
+full       output     0 V to rail           store at VLIM, gates the pump in every mode
+vss        supply     0 V                   ground
+=========  =========  ====================  ===============================================
+
+4. Operating conditions
+=======================
+
+The IP is specified over the conditions below. The rows of section 6 hold
+at each of the three corners, which span them.
+
+============================  ===========  ===========  ===========  ===============================
+Condition                     Minimum      Typical      Maximum      Note
+============================  ===========  ===========  ===========  ===============================
+rail                          1.40 V       1.6 V        1.85 V       the harvester's limiter may
+                                                                     lift it to 1.9 V while the
+                                                                     pump is stopped
+temperature                   0 C          27 C         70 C
+store capacitance             100 pF                                 series pair of cap_mim_m3_1
+                                                                     (section 9)
+store load                                 4 nA                      the efficiency row is at 20 nA
+reference                                  0.5 V                     through 1 MOhm
+harvester current                          300 nA                    Norton source with 20 MOhm
+harvester rail capacitor                   100 pF
+============================  ===========  ===========  ===========  ===============================
+
+The testbenches use the corners below. Resistors and capacitors of the kit
+move with the process.
+
+=======  =======  ======  ===========  ==============================
+Corner   Process  Rail    Temperature  Resistors and capacitors
+=======  =======  ======  ===========  ==============================
+tt       tt       1.6 V   27 C         nominal
+ss_cold  ss       1.40 V  0 C          high
+ff_hot   ff       1.85 V  70 C         low
+=======  =======  ======  ===========  ==============================
+
+The harvester expected is a passive rectifier and multiplier on the same
+tag, charging the rail with a few hundred nanoamps. The testbenches model it
+as a 300 nA Norton source with a 20 MOhm shunt, a 1.9 V limiter and a
+100 pF rail capacitor. A harvester that gives less current lengthens the
+time between bursts and does not change the thresholds.
+
+5. Changes from the reference design
+====================================
+
+cedstore follows the two-step scheme of the reference paper on high-voltage
+on-chip energy storage for a wireless-powered PMU (90 nm CMOS, 5.8 GHz). A
+passive rectifier charges an intermediate rail, and a Dickson converter
+under a hysteretic voltage detector lifts its charge to the store (Sections
+II and IV). The move to SKY130 changed the points below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 30 28
+
+   * - Item
+     - Reference design (section of the paper)
+     - cedstore on SKY130
+     - Reason
+   * - Rail window
+     - VPMU of 1.2 V, VH 1.24 V and VL 1.08 V (V.A)
+     - rail of 1.40-1.85 V, VH 1.75 V and VL 1.50 V, so the pump works
+       in about 1.55-1.75 V
+     - SKY130 diode drops are larger. The pump's diodes drop about
+       0.85 V at tt, so a 1.2 V rail would leave each stage a few
+       hundred millivolts.
+   * - Pump diodes
+     - diode-connected transistors of 0.12/0.18 um (IV, Fig. 4)
+     - diode-connected pfet_g5v0d10v5 of 4/1 um, the output diode
+       40/0.5 um, each in its own n-well, which a cross-coupled
+       pfet_g5v0d10v5 pair ties to the higher of its two terminals
+     - A 10 V store needs the 10.5 V drain rating of the thick-oxide
+       device. With the well switched, body effect cannot starve the
+       upper stages and no junction is forward-biased.
+   * - Stages and capacitors
+     - 9 stages of 6.25 pF, about 8.3 V at 4 nA from 1.2 V (IV, Eq. 4)
+     - 13 stages of 8 pF, as series pairs of 16 pF from stage 7 up and a
+       last pair of 24 pF
+     - 13 is the least count that delivers 20 nA into a 7 V store at
+       ss_cold. One cap_mim_m3_1 holds 5.0 V, so a pair takes its place
+       wherever one capacitor could see more.
+   * - Leakage devices
+     - stacked low-leakage high-threshold devices in the regeneration
+       inverters (IV, Fig. 5)
+     - stacked long-channel devices: a regeneration stage starved through
+       8 um devices, a thick-oxide stage whose thresholds add to more than
+       the typical rail, and long delay stacks in the drivers
+     - The kit has a high-threshold pfet but no high-threshold nfet.
+       Long channels and thick oxide hold the crowbar and leakage at
+       every corner.
+   * - Store limit
+     - none, 10 V with the output open (IV)
+     - a comparator stops the pump at VLIM 9.25 V, from a 37-element
+       stacked-MOS divider at tap 2 drawing under 1 nA
+     - The last pump node rises above the store by a diode drop and the
+       ripple, and must stay below the 10.5 V drain rating, each half of
+       the store's pair below 5.0 V.
+   * - Store-limit divider
+     - not present
+     - a MIM divider of the same ratio beside the MOS divider, with MIM
+       feeds to every stack node
+     - The MOS stack carries picoamps and would lag a moving store by
+       milliseconds. The MIMs make the tap follow the store while the
+       stack sets the DC ratio.
+   * - Rail decoupling
+     - the buffer capacitor CPMU of the rail (II)
+     - 340 pF of thick-oxide MOS and MIM in the core, beside the
+       harvester's 100 pF
+     - One phase edge into an empty store draws up to 45 pC. On 100 pF
+       alone that stepped the rail through the whole detector window.
+   * - Drivers
+     - two clock buffers (IV, Fig. 4)
+     - non-overlapping drivers with a break-before-make gap, whose first
+       phase after enable is always p1, the phase of the last flying
+       capacitor
+     - One edge of an empty pump could take the harvester's 100 pF rail
+       from VH to near VL, so a burst may hold a single edge, which must
+       lift the store.
+   * - Oscillator bias
+     - three-stage ring with stacked diode devices, 19 kHz at 14 nA (IV,
+       Fig. 5)
+     - the same ring, starved from a self-cascode PTAT reference of about
+       1 nA, 14.6-29.7 kHz over the corners
+     - A zero-VGS starving device would spread the clock from about 4 kHz
+       at ss_cold to 100 kHz at ff_hot, too slow for the pump at one end
+       and too costly in switched charge at the other.
+   * - Detector
+     - divider, comparator and zero-VGS bias, with an on-chip 500 mV
+       reference (V.A, Fig. 6)
+     - the same scheme, a 21-element stacked-MOS divider with a MIM
+       divider per tap and rail-driven kicks in the comparator, the
+       reference from outside through 1 MOhm
+     - The rail rises at up to 2 V/ms under the harvester and falls at up
+       to about 8 V/ms in a burst, far faster than a picoamp divider and
+       a zero-VGS tail follow.
+   * - Test pin
+     - not present
+     - test_en forces the pump on, and full still stops it
+     - Steady-state tests must run the pump at a rail inside the
+       detector's window.
+
+6. Results
+==========
+
+The table below is generated from the reports of a whole sign-off run. After
+each sign-off run it is remade with ``make datasheet`` (or ``make datasheet
+SIGNOFF_RUN=DIR`` for a run kept elsewhere). The source column says whether
+a figure comes from the schematic, from the extracted core (the rest of the
+circuit being schematic), from the core alone or from the model.
+
+.. include:: datasheet_results.inc
+
+7. Curves
+=========
+
+Each curve is drawn by ``scripts/datasheet_plots.py`` (``make plots``) from a
+recorded run, named in its caption.
+
+7.1 Start-up from empty
+-----------------------
+
+.. figure:: plot_startup.png
+
+   Store, rail and run against time from an empty store and rail, with
+   test_en low, on the harvester model and a 100 pF store. Startup
+   testbench at tt (``signoff sim -j 2 --samples 0 signoff/cedstore.toml
+   startup --corner tt``, ``make startup-run``), extracted core, 500 ns
+   largest step.
+
+The rail reaches VH 3.44 ms after the start, and the pump then runs in 11
+bursts within the 12 ms of the run. Each burst lasts 73-107 us, about two
+clock periods, and starts with p1. The first lifts the store by 243 mV and
+the later ones by 71-124 mV, and between bursts the 4 nA load lowers it by
+21-28 mV. A burst leaves the rail at 1.449-1.498 V, up to 44 mV below VL
+(1.493 V at tt), because the phase edge in progress when the detector
+releases still draws its charge. The same testbench at half its step is
+compared in section 8.4.
+
+7.2 Store charged from empty (model)
+------------------------------------
+
+This curve is to come from the model testbench
+(``signoff sim signoff/cedstore.toml model --corner tt``), in which the
+real-number model charges a 1 nF store from empty in bursts and writes its
+trace to ``model_charge.csv`` in its run folder. ``make plot-model`` then
+draws ``doc/plot_model_charge.png``. The model is not built yet, so this
+curve, the usable energy above 1.8 V (row usable_energy) and the model's
+agreement with the extracted transistors (row model) are not recorded.
+
+7.3 Efficiency
+--------------
+
+.. figure:: plot_efficiency.png
+
+   Efficiency from rail to store against the held store voltage at a 20 nA
+   load (left) and against the load at a 7 V store (right), counting the
+   clock, drivers and both detectors. Efficiency testbench at tt, 1.6 V
+   rail, extracted core (``make sweep-eff``, section 8.2).
+
+The efficiency rises with the store voltage, because the diode drops and the
+parasitic charge of each period stay nearly fixed while the power delivered
+grows. It peaks at 27 % near 8 V and falls to 23 % at 9 V, where the pump
+delivers only 24 nA. At light load the 11 nA of static rail current dominates.
+
+7.4 Thresholds over corners and mismatch
+----------------------------------------
+
+.. figure:: plot_thresholds.png
+
+   VH and VL (left) and VLIM (right) at each corner and over 30 fixed-seed
+   mismatch samples at tt, with the specification's windows shaded and the
+   project's 9.5 V ceiling on VLIM dashed. det and lim testbenches,
+   schematic, from the sign-off run of section 6.
+
+7.5 Layout
+----------
+
+.. figure:: cedstore_core.png
+
+   cedstore_core as drawn by ``layout/cedstore_core.tcl`` (made by
+   ``layout/cedstore_core_png.py``): the flying capacitors of the 13 stages
+   along the top and right, the drivers at the left, and the seven tiles of
+   rail decoupling along the bottom.
+
+8. Sweeps
+=========
+
+The sweeps below take longer than CI allows and are run by make targets
+outside it. Each is recorded in ``doc/sweeps`` as a CSV, which also holds
+what the command printed, and as the table shown here. A point that failed
+stays in its table with its reason.
+
+8.1 Store voltage against the rail
+----------------------------------
+
+``make sweep-rail`` runs the steady testbench at tt with the rail at each
+value (test_en asserted, 4 nA load, 10 pF store, extracted core). Each
+point settles the store from two starts 0.5 V either side of VLIM and gives
+the lower average.
+
+.. include:: sweeps/rail.inc
+
+8.2 Efficiency against the store voltage
+----------------------------------------
+
+``make sweep-eff`` runs the efficiency testbench at tt with the store held
+at each voltage (1.6 V rail, test_en asserted, extracted core). The testbench
+prints its efficiency for a 7 V store, so the efficiency here is computed by
+``scripts/record_sweep.py`` from the rail and store charges at the point's
+own store voltage, with the 20 nA load in bursts.
+
+.. include:: sweeps/eff_store.inc
+
+8.3 Efficiency against the load
+-------------------------------
+
+The efficiency testbench holds its store with a source, so the load enters
+only through the burst duty (the load over the pump's current). The table is
+therefore computed from the 7 V run of 8.2, and a load above the pump's
+current at 7 V gets no figure, since the pump cannot hold the store there.
+
+.. include:: sweeps/eff_load.inc
+
+8.4 Start-up at half its step
+-----------------------------
+
+The startup testbench was run again at tt with its largest step halved
+(``signoff sim -j 1 --samples 0 signoff/cedstore.toml startup --corner tt
+--at max_step=250n``, extracted core) to check the curve of 7.1. The table
+gives the figures that both runs printed.
+
+=========  ========  ======  ==========  ============  =========
+Largest    First     Bursts  Least rise  Rail minimum  Phases
+step       enable                                      alternate
+=========  ========  ======  ==========  ============  =========
+500 ns     3.440 ms  11      107.6 mV    1.449 V       1
+250 ns     3.440 ms  11      115.9 mV    1.454 V       1
+=========  ========  ======  ==========  ============  =========
+
+The enable time and the burst count agree, the least rise in the first
+three bursts within 8 % and the rail minimum within 5 mV. Every burst of
+both runs starts with p1. The efficiency testbench's step was checked at
+the 7 V point only (design notes, 5.15), and the steady testbench's has not
+been checked (pending list, step_check), so the other points of 8.1 and 8.2
+rest on the testbenches' own steps.
+
+9. Using the store
+==================
+
+The store is not part of the top cell. It must be a series pair of
+cap_mim_m3_1 of at least 100 pF, from store to vss, because one MIM holds
+only 5.0 V and the store reaches about 9.4 V at its peak. The ratings rows
+of section 6 are shown for 100 pF. A smaller store moves further in one
+pump period, so the limit's overshoot and the highest pump node rise.
+
+A series pair has no DC path to its mid node, so the split between its
+halves follows the leakage of the two halves. The user must hold the mid
+node near half the store, for example with two equal reverse-biased diodes
+or matched picoamp leakers across the halves, far above the MIM leakage and
+far below the load. The pump's own pairs carry such leakers, and the split
+testbench shows that they hold each half under 5.0 V with 1 TOhm across the
+other half (row peak_cap_split).
+
+The load on the store must stay below the pump's current at the store
+voltage in use (50 nA at 7 V and tt, section 8.2). A step-down regulator
+will serve the tag from the store later. The energy it can draw is
+C (V\ :sup:`2` - Vmin\ :sup:`2`) / 2 (the reference paper, Section II,
+Eq. 2), about 4.1 nJ for 100 pF charged to 9.2 V with a 1.8 V floor.

@@ -65,10 +65,10 @@ signoff/cedstore.toml`, with `signoff run signoff/core.toml` for the core's
 DRC, LVS and leakage). The efficiency rows come from the run with the
 efficiency testbench at its present 0.5 us step, and the other rows from the
 run just before that change, in which every other testbench was the same. The core is the
-extracted layout wherever a testbench holds it (steady, eff, ratings, split,
+extracted layout wherever a testbench holds it (steady, eff, ratings,
 startup, leak). The detector, limit, comparator, bias, oscillator and logic
 are always schematics with estimated wire loads. The drivers alone (drv,
-overhead) are schematics too. Each row gives the worst figure over
+overhead) are schematics too, and so is the pump alone (pump, split). Each row gives the worst figure over
 tt, ss_cold and ff_hot, and over 30 fixed-seed mismatch samples at tt for
 the _mc rows.
 
@@ -121,7 +121,7 @@ their worst figures in the same run.
 | vlim_rated, VLIM for the drain rating (also 30 samples) | at most 9.5 V | 9.25 V (9.37 V over samples) | schematic | met |
 | peak_node_raised, trip at 9.5 V and a 1.9 V rail | at most 10.5 V | 10.36 V (ss_cold) | extracted core | met |
 | peak_cap_raised | at most 5.0 V | 4.77 V (ss_cold) | extracted core | met |
-| peak_cap_split, 1 TOhm across either half of a pair | at most 5.0 V | 4.87 V (ss_cold) | extracted core | met |
+| peak_cap_split, 1 TOhm across either half of a pair | at most 5.0 V | 4.87 V (ss_cold) | pump schematic | met |
 | limit_history, trip against store history | at most 20 mV | 45.2 mV (ss_cold) | schematic | pending |
 | first_trip, first trip after a charge from empty | within 50 mV | 122.9 mV (ss_cold; tt 97.5 mV) | schematic | pending |
 | rail_floor, least rail in start-up | at least 1.2 V | 1.41 V (ff_hot) | extracted core | met |
@@ -137,7 +137,9 @@ the longer runs are recorded in `doc/design_review.rst`.
 
 The project needs these tools: the `signoff` command of this machine, which
 is the project's sign-off, ngspice, Magic and KLayout for the core's layout,
-Python 3, GNU make and patch, and the sky130A kit under `PDK_ROOT`.
+Python 3, GNU make and patch, and the sky130A kit under `PDK_ROOT`. The
+datasheet's plots also need matplotlib and numpy (`pip3 install matplotlib
+numpy`), which CI does not use.
 
 | Command | What it does |
 |---|---|
@@ -145,6 +147,11 @@ Python 3, GNU make and patch, and the sky130A kit under `PDK_ROOT`.
 | `make layout` | draws cedstore_core into `build/layout/cedstore_core.gds` and checks its MIMs |
 | `make sim` | runs the whole circuit at the typical corner and prints the store voltage and the efficiency |
 | `make crossings` | runs each block's shortest testbench at the crossings of the specification's ranges, outside CI |
+| `make sweeps` | runs the datasheet's sweeps at tt outside CI (store against rail, efficiency against store and load) and records them in `doc/sweeps` |
+| `make startup-run` | runs the startup testbench at tt for the start-up curve |
+| `make datasheet` | regenerates the datasheet's results table from the sign-off run in `build/signoff` |
+| `make plots` | draws the datasheet's curves from the recorded runs (needs matplotlib and numpy) |
+| `make plot-model` | draws the model's 1 nF charge curve from the model testbench's run folder |
 | `make test` | runs what CI runs: the unit tests, then `signoff run` on `signoff/core.toml` and `signoff/cedstore.toml` |
 
 `signoff run` ends with one line, and only SIGNOFF PASS is signed off.
@@ -166,6 +173,7 @@ A step-down regulator will serve the tag from the store.
 
 | Document | Contents |
 |---|---|
+| `doc/datasheet.rst` | the datasheet: pins, operating conditions, changes from the reference design, results of the sign-off run, curves and sweeps |
 | `doc/design_review.rst` | the findings on the plan and on the first circuit, each with its fix and its testbench, and the runs made outside CI, the crossings among them |
 | `doc/design_notes.rst` | design failures met on the way, with cause and fix |
 | `doc/cedstore_core.png` | the drawn core, made by `layout/cedstore_core_png.py` |
