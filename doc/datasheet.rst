@@ -15,7 +15,7 @@ Dickson pump of diode-connected pfet_g5v0d10v5 devices lifts charge from the
 harvester's 1.40-1.85 V rail into the store. It runs in hysteretic bursts
 under a rail detector, which starts the pump when the rail rises through VH
 (1.75 V) and stops it when the rail falls through VL (1.50 V), so the pump
-never draws more than the harvester can give. A store-limit comparator stops
+spends only the charge that the harvester has put on the rail. A store-limit comparator stops
 the pump at VLIM (9.25 V), below the 10.5 V drain rating of the pump devices.
 The oscillator, drivers and both comparators draw about 24 nA from the rail.
 
@@ -24,9 +24,9 @@ the rail decoupling form one core, which is drawn in Magic from the kit's
 device generators and simulated from its extracted netlist wherever a
 testbench holds it. The store itself belongs to the user (section 9).
 
-The main figures at the typical corner (tt, 1.6 V rail, 27 C) are listed
-below. Section 6 gives every row over the corners, and each figure here
-names the run that made it.
+The main figures are listed below, at the typical corner (tt, 1.6 V rail,
+27 C) unless the run named says otherwise. "Sign-off" is the sign-off run
+of section 6, which gives every row over the corners.
 
 =============================================  ===========  ==========================================
 Quantity                                       Typical      Run (netlist)
@@ -51,17 +51,18 @@ of the IP, and the testbenches model it as shown.
 
 .. code-block:: text
 
-    harvester (testbench): 300 nA || 20 MOhm || 1.9 V limiter || 100 pF
-         |
-       rail --+-------------+---------------+------------------------------------+
-              |             |               |                                    |
-            [det] rail_hi [ctrl] run --> [osc] clk --> [drv] p1,p2 --> [pump] --+--> store
-              |             ^   ^           ^                                    |
-            vref    full ---+   test_en   [bias] nbias     [decap] 340 pF        |
-              |       ^                                                          |
-              +---- [lim] <--------------------------------------------------------+
+        harvester (testbench): 300 nA || 20 MOhm || 1.9 V limiter || 100 pF
+             |
+           rail --+-------------+---------------+-----------------------------+
+                  |             |               |                             |
+                [det] rail_hi [ctrl] run --> [osc] clk --> [drv] p1,p2 --> [pump] --+--> store
+                  |             ^   ^           ^                                   |
+                vref    full ---+   test_en   [bias] nbias                          |
+                  |       ^                                                         |
+                  +---- [lim] <-----------------------------------------------------+
 
-               |<------------- cedstore_core: drv, pump, decap ------------->|
+The drivers, the pump and 340 pF of rail decoupling (cedstore_decap, from
+rail to vss) form cedstore_core, the drawn part of the IP.
 
 The control law is ``run = !full & (rail_hi | test_en)``. While run is
 high, the oscillator runs near 20 kHz and the drivers switch the flying
@@ -131,8 +132,8 @@ vss        supply     0 V                   ground
 4. Operating conditions
 =======================
 
-The IP is specified over the conditions below. The rows of section 6 hold
-at each of the three corners, which span them.
+The IP is specified over the conditions below. The rows of section 6 are
+checked at three corners that span them.
 
 ============================  ===========  ===========  ===========  ===============================
 Condition                     Minimum      Typical      Maximum      Note
@@ -160,11 +161,15 @@ ss_cold  ss       1.40 V  0 C          high
 ff_hot   ff       1.85 V  70 C         low
 =======  =======  ======  ===========  ==============================
 
+The store and efficiency rows hold the rail at 1.6 V at every corner, as
+the specification states them, and the raised ratings rows run at the
+limiter's 1.9 V.
+
 The harvester expected is a passive rectifier and multiplier on the same
 tag, charging the rail with a few hundred nanoamps. The testbenches model it
 as a 300 nA Norton source with a 20 MOhm shunt, a 1.9 V limiter and a
 100 pF rail capacitor. A harvester that gives less current lengthens the
-time between bursts and does not change the thresholds.
+time between bursts.
 
 5. Changes from the reference design
 ====================================
@@ -365,6 +370,15 @@ point settles the store from two starts 0.5 V either side of VLIM and gives
 the lower average.
 
 .. include:: sweeps/rail.inc
+
+From 1.5 V up the store limit holds the store in both starts, and the
+average over whole limit cycles rises from 9.16 V to 9.26 V with the rail.
+At 1.40 V the testbench printed no figure. The start from below had
+fallen from 8.75 V to 8.41 V and was still falling by about 13 mV/ms at the
+end of the run, and the start from above had tripped the limit early and
+fallen to 8.97 V. At that rail the pump, not the limit, sets the store,
+somewhat below 8.4 V at tt, and the 400 clock periods of each run are too
+short for the ladder to settle from 0.5 V away.
 
 8.2 Efficiency against the store voltage
 ----------------------------------------
