@@ -190,11 +190,11 @@ II and IV). The move to SKY130 changed the points below.
      - Reason
    * - Rail window
      - VPMU of 1.2 V, VH 1.24 V and VL 1.08 V (V.A)
-     - rail of 1.40-1.85 V, VH 1.75 V and VL 1.50 V, so the pump works
-       in about 1.55-1.75 V
+     - a window of about 1.55-1.75 V (VH 1.75 V, VL 1.50 V) on a rail
+       of 1.40-1.85 V
      - SKY130 diode drops are larger. The pump's diodes drop about
-       0.85 V at tt, so a 1.2 V rail would leave each stage a few
-       hundred millivolts.
+       0.85 V at tt, so a 1.2 V rail would leave each stage under
+       0.3 V of gain.
    * - Pump diodes
      - diode-connected transistors of 0.12/0.18 um (IV, Fig. 4)
      - diode-connected pfet_g5v0d10v5 of 4/1 um, the output diode
@@ -303,9 +303,9 @@ bursts within the 12 ms of the run. Each burst lasts 73-107 us, about two
 clock periods, and starts with p1. The first lifts the store by 243 mV and
 the later ones by 71-124 mV, and between bursts the 4 nA load lowers it by
 21-28 mV. A burst leaves the rail at 1.449-1.498 V, up to 44 mV below VL
-(1.493 V at tt), because the phase edge in progress when the detector
-releases still draws its charge. The same testbench at half its step is
-compared in section 8.4.
+(1.493 V at tt), because the phase edge that takes the rail through VL
+steps it further before the detector releases. The same testbench at half
+its step is compared in section 8.4.
 
 7.2 Store charged from empty (model)
 ------------------------------------
@@ -328,10 +328,12 @@ agreement with the extracted transistors (row model) are not recorded.
    clock, drivers and both detectors. Efficiency testbench at tt, 1.6 V
    rail, extracted core (``make sweep-eff``, section 8.2).
 
-The efficiency rises with the store voltage, because the diode drops and the
-parasitic charge of each period stay nearly fixed while the power delivered
-grows. It peaks at 27 % near 8 V and falls to 23 % at 9 V, where the pump
-delivers only 24 nA. At light load the 11 nA of static rail current dominates.
+From a 3 V to an 8 V store the rail gives 15.7 to 17.9 times the charge
+that reaches the store, so the efficiency grows nearly in proportion to the
+store voltage and peaks at 27 % near 8 V. At 9 V the pump delivers only
+24 nA, the parasitic charge of each period weighs more, the ratio rises to
+23.4 and the efficiency falls to 23 %. At light load the 11 nA of static
+rail current weighs more, a quarter of the rail current at a 2 nA load.
 
 7.4 Thresholds over corners and mismatch
 ----------------------------------------
