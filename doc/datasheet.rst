@@ -350,10 +350,11 @@ rail current weighs more, a quarter of the rail current at a 2 nA load.
 
 .. figure:: cedstore_core.png
 
-   cedstore_core as drawn by ``layout/cedstore_core.tcl`` (made by
-   ``layout/cedstore_core_png.py``): the flying capacitors of the 13 stages
-   along the top and right, the drivers at the left, and the seven tiles of
-   rail decoupling along the bottom.
+   cedstore_core as drawn by ``layout/cedstore_core.tcl``, pictured by
+   ``layout/cedstore_core_png.py``. The flying capacitors of the 13 stages
+   run along the top and down the right, the drivers sit at the left, and
+   the seven tiles of rail decoupling lie along the bottom. The core covers
+   0.518 mm2.
 
 8. Sweeps
 =========
