@@ -14,8 +14,8 @@ PROFILES  := benches/pump_profile.inc benches/pump_profile_core.inc benches/pump
 SPLIT     := benches/split_hold.inc benches/split_meas.inc
 GENERATED := spice/cedstore_pump.spice $(PROFILES) $(SPLIT) benches/ratings_meas.inc benches/ratings_save.inc
 
-.PHONY: all layout sim crossings sweeps sweep-rail sweep-eff startup-run plots plot-model datasheet \
-        unit signoff signoff-core test clean
+.PHONY: all layout sim crossings sweeps sweep-rail sweep-eff sweep-eff-step startup-run plots plot-model \
+        datasheet unit signoff signoff-core test clean
 
 # ----------------------------------------------------------------------------
 # Sources generated from scripts
@@ -83,8 +83,10 @@ SIM_RUNS     := build/signoff/cedstore.sim
 
 RAIL_SWEEP  := $(SIGNOFF) sim -j $(SWEEP_JOBS) --samples 0 $(CONFIG) steady --corner tt --at vdd=$(SWEEP_RAILS)
 STORE_SWEEP := $(SIGNOFF) sim -j $(SWEEP_JOBS) --samples 0 $(CONFIG) eff --corner tt --at vst=$(SWEEP_STORES)
+STEP_CHECK  := $(SIGNOFF) sim -j $(SWEEP_JOBS) --samples 0 $(CONFIG) eff --corner tt --at vst=8,9 \
+               --at max_step=0.25u,0.125u
 
-sweeps: sweep-rail sweep-eff
+sweeps: sweep-rail sweep-eff sweep-eff-step
 
 # A failed point is recorded too, and the target then fails.
 sweep-rail: all layout
@@ -102,6 +104,14 @@ sweep-eff: all layout
 		--command "$(STORE_SWEEP)" --printed build/sweeps/eff.log --table doc/sweeps/eff_store.inc && \
 	$(PYTHON) scripts/record_sweep.py load $(SIM_RUNS).eff/spec/eff doc/sweeps/eff_load.csv \
 		--command "$(STORE_SWEEP)" --loads $(SWEEP_LOADS) --table doc/sweeps/eff_load.inc && exit $$status
+
+# the top of the store sweep again at a half and a quarter of the testbench's step
+sweep-eff-step: all layout
+	mkdir -p build/sweeps doc/sweeps
+	set -o pipefail; $(STEP_CHECK) 2>&1 | tee build/sweeps/eff_step.log; \
+	status=$$?; \
+	$(PYTHON) scripts/record_sweep.py step $(SIM_RUNS).eff/spec/eff doc/sweeps/eff_step.csv \
+		--command "$(STEP_CHECK)" --printed build/sweeps/eff_step.log --table doc/sweeps/eff_step.inc && exit $$status
 
 # ----------------------------------------------------------------------------
 # Datasheet: results table and curves from recorded runs

@@ -13,6 +13,10 @@ cedstore eff: rail-to-store efficiency at a held 7 V store, 20 nA burst load
 .param vrl  = {vdd}
 .param toff = 20m
 
+* largest step of the measuring run, halved by sweeps to check their points
+.param max_step = 0.5u
+.csparam max_step = {max_step}
+
 * The rail charge is sensed between the rail capacitor and the IP, because
 * the time-step error of a 100 pF capacitor swamps nanoamps.
 * a rail ramp at the harvester's pace, so the detector stays released below VH
@@ -67,7 +71,7 @@ reset
 * The rail charge moves by 11 % between a 1 us and a 0.5 us step and by
 * 3.4 % between 0.5 us and 0.25 us, because the phase edges take about
 * 0.5 us, so the step is held at 0.5 us.
-tran 1u $tend_value 0 0.5u
+tran 1u $tend_value 0 $&max_step
 
 meas tran m_ta when v(xdut.clk)=v(mid) rise=1 td=$settle_value > /dev/null
 meas tran m_tb when v(xdut.clk)=v(mid) rise=21 td=$settle_value > /dev/null

@@ -7,6 +7,7 @@ into a small CSV, one row a point, failed points included:
 
     python3 scripts/record_sweep.py rail  RUNS OUT --command CMD [--printed LOG] [--table INC]
     python3 scripts/record_sweep.py store RUNS OUT --command CMD [--printed LOG] [--table INC]
+    python3 scripts/record_sweep.py step  RUNS OUT --command CMD [--printed LOG] [--table INC]
     python3 scripts/record_sweep.py load  RUNS OUT --command CMD [--loads 2,4,...] [--table INC]
 
 RUNS is the bench's folder of run folders, for example
@@ -45,13 +46,18 @@ def read_text(path):
         return handle.read()
 
 
-def point_value(deck, name):
-    """The last .param NAME=VALUE of a run's deck, which is the one in force."""
-    value = None
+def deck_params(deck):
+    """The last .param NAME=VALUE of each name, which is the one in force."""
+    params = {}
     for line in deck.splitlines():
         match = PARAM.match(line)
-        if match and match.group(1) == name:
-            value = match.group(2)
+        if match:
+            params[match.group(1)] = match.group(2)
+    return params
+
+
+def point_value(deck, name):
+    value = deck_params(deck).get(name)
     if value is None:
         raise SweepError(f"the deck sets no {name}")
     try:
@@ -105,6 +111,7 @@ def collect(runs, name):
         figures.update(printed_figures(post_log))
         stamp = os.path.getmtime(os.path.join(folder, "run.log" if run_log is not None else "run.sp"))
         points.append({"value": point_value(deck, name), "folder": entry,
+                       "params": deck_params(deck),
                        "figures": figures, "ran": run_log is not None,
                        "trouble": trouble(run_log, post_log),
                        "netlist": netlist_of(folder), "stamp": stamp})
@@ -176,6 +183,17 @@ def store_rows(points, i_load=20e-9):
     return header, rows
 
 
+def step_rows(points, i_load=20e-9):
+    """Efficiency at a held store with the testbench's largest step changed."""
+    header, rows = store_rows(points, i_load)
+    for point, row in zip(points, rows):
+        step = point["params"].get("max_step")
+        if step is None:
+            raise SweepError(f"{point['folder']}: the deck sets no max_step")
+        row.insert(1, step)
+    return header[:1] + ["max_step"] + header[1:], rows
+
+
 def load_rows(points, loads, v_store=7.0):
     """Efficiency against the load, from the run with the store held at v_store.
 
@@ -228,6 +246,7 @@ NOTES = {
             "than 50 mV off the limit; on_limit 1 means that the store limit held both starts",
     "store": "efficiency_pct is recomputed at the point's own store voltage from the charges "
              "printed by the run, because the testbench's post script prints it for a 7 V store",
+    "step": "as the store sweep, with the testbench's largest step (0.5 us by default) changed",
     "load": "from the 7 V run of the store sweep; the store is held by a source, so the load "
             "enters only through the burst duty, and a load over the pump's current at 7 V "
             "gets no figure",
@@ -266,7 +285,7 @@ def write_table(path, header, rows, command, points):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="record_sweep.py")
-    parser.add_argument("sweep", choices=["rail", "store", "load"])
+    parser.add_argument("sweep", choices=["rail", "store", "step", "load"])
     parser.add_argument("runs")
     parser.add_argument("out")
     parser.add_argument("--command", required=True)
@@ -286,6 +305,9 @@ def main(argv):
         elif args.sweep == "store":
             points = collect(args.runs, "vst")
             header, rows = store_rows(points)
+        elif args.sweep == "step":
+            points = collect(args.runs, "vst")
+            header, rows = step_rows(points)
         else:
             points = collect(args.runs, "vst")
             loads = [float(text) for text in args.loads.split(",")]

@@ -192,6 +192,16 @@ class Sweeps(unittest.TestCase):
         self.assertIn("Timestep too small", rows[0][-1])
         self.assertEqual(rows[2][-1], "failed: did not run")
 
+    def test_step_column(self):
+        write_run(self.root, "a", {"vst": 9.0, "max_step": "0.125u"}, charges_log(RAIL_CHARGES))
+        write_run(self.root, "b", {"vst": 9.0, "max_step": "0.25u"}, charges_log(RAIL_CHARGES))
+        header, rows = sweep.step_rows(sweep.collect(self.root, "vst"))
+        self.assertEqual(header[:3], ["store_v", "max_step", "efficiency_pct"])
+        self.assertEqual(sorted(row[1] for row in rows), ["0.125u", "0.25u"])
+        write_run(self.root, "c", {"vst": 7.0}, charges_log(RAIL_CHARGES))
+        with self.assertRaises(sweep.SweepError):
+            sweep.step_rows(sweep.collect(self.root, "vst"))
+
     def test_load_sweep(self):
         write_run(self.root, "b", {"vst": 7.0}, charges_log(RAIL_CHARGES))
         _, rows = sweep.load_rows(sweep.collect(self.root, "vst"), [10, 20, 60])
