@@ -326,14 +326,18 @@ agreement with the extracted transistors (row model) are not recorded.
    Efficiency from rail to store against the held store voltage at a 20 nA
    load (left) and against the load at a 7 V store (right), counting the
    clock, drivers and both detectors. Efficiency testbench at tt, 1.6 V
-   rail, extracted core (``make sweep-eff``, section 8.2).
+   rail, extracted core, at its 0.5 us largest step (``make sweep-eff``,
+   section 8.2). The open points repeat 3 V, 8 V and 9 V at 0.25 us and
+   0.125 us (``make sweep-eff-step``, section 8.4).
 
-From a 3 V to an 8 V store the rail gives 15.7 to 17.9 times the charge
+From a 3 V to a 7 V store the rail gives 15.7 to 17.5 times the charge
 that reaches the store, so the efficiency grows nearly in proportion to the
-store voltage and peaks at 27 % near 8 V. At 9 V the pump delivers only
-24 nA, the parasitic charge of each period weighs more, the ratio rises to
-23.4 and the efficiency falls to 23 %. At light load the 11 nA of static
-rail current weighs more, a quarter of the rail current at a 2 nA load.
+store voltage. Above 7 V the 0.5 us step no longer serves. At 0.25 us and
+0.125 us the curve flattens at 25.5-25.9 % from 8 V to 9 V, where the line
+at 0.5 us shows a peak of 27.1 % at 8 V and 23.5 % at 9 V. Those two points
+of the line are therefore about 1.5-2 points off. At light load the 11 nA
+of static rail current weighs more, a quarter of the rail current at a
+2 nA load.
 
 7.4 Thresholds over corners and mismatch
 ----------------------------------------
@@ -404,8 +408,8 @@ current at 7 V gets no figure, since the pump cannot hold the store there.
 
 .. include:: sweeps/eff_load.inc
 
-8.4 Start-up at half its step
------------------------------
+8.4 Smaller steps
+-----------------
 
 The startup testbench was run again at tt with its largest step halved
 (``signoff sim -j 1 --samples 0 signoff/cedstore.toml startup --corner tt
@@ -422,10 +426,30 @@ step       enable                                      alternate
 
 The enable time and the burst count agree, the least rise in the first
 three bursts within 8 % and the rail minimum within 5 mV. Every burst of
-both runs starts with p1. The efficiency testbench's step was checked at
-the 7 V point only (design notes, 5.15), and the steady testbench's has not
-been checked (pending list, step_check), so the other points of 8.1 and 8.2
-rest on the testbenches' own steps.
+both runs starts with p1.
+
+The efficiency testbench takes its largest step as the deck parameter
+max_step, added for this check with its default at the 0.5 us that the
+testbench always used. Its 7 V run gives 24.236 % before and after the
+change. ``make sweep-eff-step`` repeats the top of the store sweep at
+0.25 us and 0.125 us, and a run of the ends at 0.25 us
+(``signoff sim -j 2 --samples 0 signoff/cedstore.toml eff --corner tt
+--at vst=3,9 --at max_step=0.25u``, recorded in
+``doc/sweeps/eff_step_ends.csv``) adds the 3 V point.
+
+.. include:: sweeps/eff_step.inc
+
+.. include:: sweeps/eff_step_ends.inc
+
+At 3 V the half step moves the efficiency by 0.1 points and at 7 V by
+about 0.5 points (design notes, 5.15), but at 8 V and 9 V by 1.3 and
+1.8 points, in opposite directions, while 0.25 us and 0.125 us agree
+within 0.25 points. From 0.5 us to 0.25 us the rail charge of the
+measuring window moves by 1.6 % at 3 V, 2.8 % at 8 V and 10 % at 9 V, and
+why it moves most at the highest store has not been traced. The 8 V and
+9 V points of 8.2 should be read
+from the 0.125 us runs. The steady testbench's step has not been checked
+(pending list, step_check), so the points of 8.1 rest on its own 1 us step.
 
 9. Using the store
 ==================
