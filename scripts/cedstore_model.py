@@ -47,6 +47,8 @@ V_FLOOR        = 1.8
 MODEL_STEP     = 1e-6
 PUMP_STEP      = 0.5e-6
 CHARGE_ROWS    = 4000
+RAMP_LOW       = 1.5       # rail ramp of the core's decoupling, across the window
+RAMP_HIGH      = 1.75
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 EDGE = re.compile(r"^edge (\w+) ([01]) time_s=(\S+) v_rail=(\S+) v_store=(\S+)$")
@@ -103,13 +105,15 @@ def usable_energy(capacitance, v_store, v_floor=V_FLOOR):
     return 0.5 * capacitance * (v_store ** 2 - v_floor ** 2)
 
 
-def rail_capacitance(imag_current, frequency, amplitude=1.0):
-    """Capacitance from the imaginary part of an AC source current."""
-    if frequency <= 0:
-        raise MeasureError("the frequency must be positive")
-    value = abs(imag_current) / (2 * math.pi * frequency * amplitude)
+def rail_capacitance(charge, v_from=None, v_to=None):
+    """Capacitance from the charge that a rail ramp from v_from to v_to draws."""
+    v_from = RAMP_LOW if v_from is None else v_from
+    v_to = RAMP_HIGH if v_to is None else v_to
+    if v_to == v_from:
+        raise MeasureError("the ramp must move the rail")
+    value = charge / (v_to - v_from)
     if value <= 0:
-        raise MeasureError("the rail shows no capacitance")
+        raise MeasureError("the rail ramp drew no charge")
     return value
 
 
@@ -334,9 +338,10 @@ end
     # --- rail capacitance of the core ------------------------------------------
 
     def decap(self):
+        """Rail charge of the stopped core over the detector's window."""
         return self.write("decap.sp", self.preamble(
             "cedstore model: rail capacitance of the drawn core") + f"""
-vrail    rail     0      dc {V_RAIL} ac 1
+vrail    rail     0      pwl(0 0 100u {RAMP_LOW} 300u {RAMP_LOW} 400u {RAMP_HIGH} 500u {RAMP_HIGH})
 vclk     clk      0      0
 ven      en       0      0
 vstore   store    0      7.0
@@ -346,9 +351,11 @@ xcore    rail clk en store 0 cedstore_core
 
 .control
 set num_threads=1
-ac lin 1 1k 1k
-let i_imag = imag(i(vrail))[0]
-echo "rail_imag_a = $&i_imag"
+save i(vrail)
+tran 100n 500u 0 100n
+meas tran m_charge integ i(vrail) from=300u to=400u > /dev/null
+let rail_charge_c = -m_charge
+echo "rail_charge_c = $&rail_charge_c"
 .endc
 .end
 """)
@@ -364,6 +371,7 @@ echo "rail_imag_a = $&i_imag"
 .param vrl = {v_rail}
 .param vst = {v_start}
 .param period = {period!r}
+.csparam period = {{period}}
 
 vrail    supply   0      {v_rail}
 rfeed    supply   rail   10
@@ -554,41 +562,63 @@ set ngbehavior=hsa
 """
 
 
-def ngspice(folder, deck):
-    """Run one deck in the run folder; its log is DECK.log."""
-    log = os.path.join(folder, deck[:-3] + ".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
-    return log
+class Runs:
+    """ngspice runs of one run folder, at most workers at once."""
 
+    def __init__(self, folder, workers):
+        self.folder = folder
+        self.workers = workers
+        self.processes = []
 
-def schedule(folder, jobs, workers):
-    """Run jobs {name: (deps, make_deck)} with at most workers at once.
+    def ngspice(self, deck):
+        """Run one deck in the run folder; its log is DECK.log."""
+        log = os.path.join(self.folder, deck[:-3] + ".log")
+        with open(log, "w") as handle:
+            process = subprocess.Popen(["ngspice", "-b", deck], cwd=self.folder,
+                                       stdout=handle, stderr=subprocess.STDOUT)
+            self.processes.append(process)
+            code = process.wait()
+        if code != 0:
+            raise MeasureError(f"ngspice failed on {deck} (exit {code}), see {log}")
+        return log
 
-    make_deck receives the logs of finished jobs and returns a deck name, so a
-    deck can use figures of the runs it depends on. Jobs start in the order
-    given whenever their dependencies are done.
-    """
-    logs, running, pending = {}, {}, list(jobs)
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        while pending or running:
-            for name in list(pending):
-                deps, make = jobs[name]
-                if len(running) < workers and all(dep in logs for dep in deps):
-                    pending.remove(name)
-                    deck = make(logs)
-                    print(f"model: ngspice {deck}", flush=True)
-                    running[pool.submit(ngspice, folder, deck)] = name
-            if not running:
-                raise MeasureError("jobs wait on jobs that never ran: " + " ".join(pending))
-            done, _ = wait(running, return_when=FIRST_COMPLETED)
-            for future in done:
-                name = running.pop(future)
-                logs[name] = future.result()
-    return logs
+    def stop(self):
+        for process in self.processes:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+
+    def schedule(self, jobs):
+        """Run jobs {name: (deps, make_deck, figures)}.
+
+        make_deck receives the logs of finished jobs and returns a deck name,
+        so a deck can use figures of the runs it depends on. Jobs start in the
+        order given once their dependencies are done, and each log must hold
+        its figures as soon as its run ends, so a failed run stops the rest.
+        """
+        logs, running, pending = {}, {}, list(jobs)
+        pool = ThreadPoolExecutor(max_workers=self.workers)
+        try:
+            while pending or running:
+                for name in list(pending):
+                    deps, make, _ = jobs[name]
+                    if len(running) < self.workers and all(dep in logs for dep in deps):
+                        pending.remove(name)
+                        deck = make(logs)
+                        print(f"model: ngspice {deck}", flush=True)
+                        running[pool.submit(self.ngspice, deck)] = name
+                if not running:
+                    raise MeasureError("jobs wait on jobs that never ran: " + " ".join(pending))
+                done, _ = wait(running, return_when=FIRST_COMPLETED)
+                for future in done:
+                    name = running.pop(future)
+                    log = future.result()
+                    log_figures(log, jobs[name][2])
+                    logs[name] = log
+        finally:
+            self.stop()
+            pool.shutdown(wait=True)
+        return logs
 
 
 def icarus(folder, root, name, params):
@@ -715,8 +745,8 @@ def detector_figures(folder, log):
     return {"VH": values["vh_v"], "VL": values["vl_v"]}
 
 
-def run_rail(folder, decks, root, workers):
-    logs = schedule(folder, {"det": ((), lambda logs: decks.det())}, workers)
+def run_rail(folder, decks, root, runs):
+    logs = runs.schedule({"det": ((), lambda logs: decks.det(), ["vh_v", "vl_v"])})
     figures = detector_figures(folder, logs["det"])
     # only the detector is characterised here; the rest keep their nominal values
     nominal = {"C_DECAP": 340e-12, "VLIM": 9.25, "VLIM_RELEASE": 9.25, "F_CLK": 20e3,
@@ -732,8 +762,11 @@ def run_rail(folder, decks, root, workers):
     print(f"model_vl = {fall:.6g}")
 
 
-def run_full(folder, decks, root, workers, step_scale):
+def run_full(folder, decks, root, runs, step_scale, compare=True):
+    """Characterise, run the model and, where compare, the transistors' steady state."""
     pump_step = PUMP_STEP * step_scale
+    pump_figures = ["i_out_a", "i_rail_a", "v_store_v"]
+    steady_figures = ["level_v", "average_from_s"]
 
     def period(logs):
         return 1.0 / log_figures(logs["osc"], ["f_clk_hz"])["f_clk_hz"]
@@ -751,22 +784,28 @@ def run_full(folder, decks, root, workers, step_scale):
                           step=pump_step)
 
     jobs = {
-        "osc": ((), lambda logs: decks.osc()),
-        "steady_low": ((), lambda logs: decks.steady("steady_low.sp", V_EXPECTED - 0.5)),
+        "osc": ((), lambda logs: decks.osc(), ["f_clk_hz"]),
+        "det": ((), lambda logs: decks.det(), ["vh_v", "vl_v"]),
+        "overhead": ((), lambda logs: decks.overhead(), ["i_idle_a", "i_clocked_a"]),
+        "decap": ((), lambda logs: decks.decap(), ["rail_charge_c"]),
+        "lim": ((), lambda logs: decks.lim(), ["vlim_v", "vlim_release_v"]),
+        "steady_low": ((), lambda logs: decks.steady("steady_low.sp", V_EXPECTED - 0.5),
+                       steady_figures),
         "pump_low": (("osc",), lambda logs: decks.pump(
-            "pump_low.sp", period(logs), V_RAIL, V_HELD_LOW, step=pump_step)),
+            "pump_low.sp", period(logs), V_RAIL, V_HELD_LOW, step=pump_step), pump_figures),
         "pump_high": (("osc",), lambda logs: decks.pump(
-            "pump_high.sp", period(logs), V_RAIL, V_HELD_HIGH, step=pump_step)),
-        "pump_float": (("osc", "pump_low", "pump_high"), floating),
-        "steady_high": ((), lambda logs: decks.steady("steady_high.sp", V_EXPECTED + 0.5)),
+            "pump_high.sp", period(logs), V_RAIL, V_HELD_HIGH, step=pump_step), pump_figures),
+        "pump_float": (("osc", "pump_low", "pump_high"), floating, pump_figures),
+        "steady_high": ((), lambda logs: decks.steady("steady_high.sp", V_EXPECTED + 0.5),
+                        steady_figures),
         "pump_rail": (("osc",), lambda logs: decks.pump(
-            "pump_rail.sp", period(logs), V_RAIL_SECOND, V_HELD_LOW, step=pump_step)),
-        "det": ((), lambda logs: decks.det()),
-        "lim": ((), lambda logs: decks.lim()),
-        "overhead": ((), lambda logs: decks.overhead()),
-        "decap": ((), lambda logs: decks.decap()),
+            "pump_rail.sp", period(logs), V_RAIL_SECOND, V_HELD_LOW, step=pump_step),
+            pump_figures),
     }
-    logs = schedule(folder, jobs, workers)
+    if not compare:
+        for name in ("steady_low", "steady_high", "pump_float"):
+            del jobs[name]
+    logs = runs.schedule(jobs)
 
     # parameters
     figures = detector_figures(folder, logs["det"])
@@ -778,7 +817,7 @@ def run_full(folder, decks, root, workers, step_scale):
     figures["I_IDLE"] = overhead["i_idle_a"]
     figures["I_CLOCKED"] = overhead["i_clocked_a"]
     figures["C_DECAP"] = rail_capacitance(
-        log_figures(logs["decap"], ["rail_imag_a"])["rail_imag_a"], 1e3)
+        log_figures(logs["decap"], ["rail_charge_c"])["rail_charge_c"])
     figures.update(line(logs))
     second = log_figures(logs["pump_rail"], ["i_out_a"])
     figures["VOC_PER_VRAIL"] = rail_slope(figures["VOC"], figures["ROUT"], V_HELD_LOW,
@@ -796,39 +835,44 @@ def run_full(folder, decks, root, workers, step_scale):
         suffix = f"_{unit}" if unit else ""
         print(f"param_{key.lower()}{suffix} = {figures[key] * scale:.6g}")
 
+    # model
+    t_full, v_full, energy = model_charge(folder, root, figures)
+    half_full, _, half_energy = model_charge(folder, root, figures, step=MODEL_STEP / 2,
+                                             name="model_charge_half")
+    write_charge_csv(folder)
+    model_store, model_held = model_steady(folder, root, figures)
+    model_pump = pump_store(figures["VOC"], figures["ROUT"], I_STEADY_LOAD)
+    print("model: usable_nj, t_full_s and every figure named model_* come from the "
+          "real-number model in Icarus")
+    print(f"model_v_full = {v_full:.6g}")
+    print(f"usable_nj = {energy * 1e9:.6g}")
+    print(f"t_full_s = {t_full:.6g}")
+    print(f"model_usable_nj_half_step = {half_energy * 1e9:.6g}")
+    print(f"model_t_full_s_half_step = {half_full:.6g}")
+    print(f"model_vstore = {model_store:.6g}")
+    print(f"model_on_limit = {int(model_held)}")
+    print(f"model_pump_vstore = {model_pump:.6g}")
+    if not compare:
+        print(f"model: the rail is {os.environ.get('SIGNOFF_VDD')} V here, so the "
+              "transistors' steady state at 1.6 V is left to the run at 1.6 V")
+        return 0
+
     # transistors: whole circuit and pump alone
-    steady = log_figures(logs["steady_low"], ["level_v", "average_from_s"])
+    steady = log_figures(logs["steady_low"], steady_figures)
     settled, limited = [], []
     for name in ("steady_low", "steady_high"):
         trace = read_trace(os.path.join(folder, name + ".txt"), ["store", "full"])
         store, held = settled_state(trace, steady["average_from_s"], steady["level_v"])
         settled.append(store)
         limited.append(held)
-    print(f"vstore_from_low = {settled[0]:.6g}")
-    print(f"vstore_from_high = {settled[1]:.6g}")
     transistors = steady_figure(settled[0], settled[1], on_limit=all(limited))
     pump_alone = log_figures(logs["pump_float"], ["v_store_v"])["v_store_v"]
-
-    # model
-    model_store, model_held = model_steady(folder, root, figures)
-    model_pump = pump_store(figures["VOC"], figures["ROUT"], I_STEADY_LOAD)
-    t_full, v_full, energy = model_charge(folder, root, figures)
-    half_full, half_v, half_energy = model_charge(folder, root, figures, step=MODEL_STEP / 2,
-                                                  name="model_charge_half")
-    write_charge_csv(folder)
-
-    print("model: figures named model_* and usable_nj, t_full_s come from the real-number "
-          "model in Icarus; vstore_* and pump_vstore from the transistors, extracted core")
-    print(f"model_vstore = {model_store:.6g}")
-    print(f"model_on_limit = {int(model_held)}")
-    print(f"model_pump_vstore = {model_pump:.6g}")
+    print("model: vstore_* and pump_vstore come from the transistors, core extracted")
+    print(f"vstore_from_low = {settled[0]:.6g}")
+    print(f"vstore_from_high = {settled[1]:.6g}")
+    print(f"on_limit = {int(all(limited))}")
     print(f"pump_vstore = {pump_alone:.6g}")
     print(f"pump_error_mv = {1e3 * abs(model_pump - pump_alone):.4g}")
-    print(f"model_v_full = {v_full:.6g}")
-    print(f"usable_nj = {energy * 1e9:.6g}")
-    print(f"t_full_s = {t_full:.6g}")
-    print(f"usable_nj_half_step = {half_energy * 1e9:.6g}")
-    print(f"t_full_s_half_step = {half_full:.6g}")
     if transistors is None:
         print("model: the two transistor starts differ by more than 50 mV, no error_mv")
         return 1
@@ -859,11 +903,15 @@ def main(argv):
         root = os.getcwd()
         folder, header, netlist = environment()
         decks = Decks(folder, header, netlist, root)
+        runs = Runs(folder, workers)
         if argv[1] == "rail":
-            run_rail(folder, decks, root, workers)
+            run_rail(folder, decks, root, runs)
             return 0
-        return run_full(folder, decks, root, workers, step_scale)
-    except MeasureError as error:
+        # The locked usable_energy row runs this testbench at each corner's
+        # own rail as well, where the comparison at 1.6 V is not asked for.
+        compare = abs(float(os.environ.get("SIGNOFF_VDD", "nan")) - V_RAIL) < 1e-6
+        return run_full(folder, decks, root, runs, step_scale, compare)
+    except (MeasureError, ValueError, OSError) as error:
         print(f"cedstore_model: {error}", file=sys.stderr)
         return 1
 
