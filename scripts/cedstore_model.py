@@ -47,6 +47,7 @@ V_FLOOR        = 1.8
 MODEL_STEP     = 1e-6
 PUMP_STEP      = 0.5e-6
 CHARGE_ROWS    = 4000
+PUMP_PERIODS   = 300       # clock periods of every pump run
 RAMP_LOW       = 1.5       # rail ramp of the core's decoupling, across the window
 RAMP_HIGH      = 1.75
 
@@ -89,6 +90,22 @@ def rail_slope(voc, rout, v_held, i_out_second, v_rail, v_rail_second):
         raise MeasureError("the pump delivered nothing at the second rail")
     voc_second = v_held + i_out_second * rout
     return (voc_second - voc) / (v_rail_second - v_rail)
+
+
+def pump_settled(i_out, i_out_early, v_store, v_store_early,
+                 current_share=0.05, current_floor=0.2e-9, voltage=0.02):
+    """Whether a pump run had settled, from its last ten periods and ten earlier ones."""
+    current_ok = abs(i_out - i_out_early) <= max(current_share * abs(i_out), current_floor)
+    return current_ok and abs(v_store - v_store_early) <= voltage
+
+
+def check_settled(name, values):
+    drift = values["i_out_a"] - values["i_out_early_a"]
+    print(f"model: {name} output moved {drift * 1e9:.3g} nA and "
+          f"{1e3 * (values['v_store_v'] - values['v_store_early_v']):.3g} mV over its last 50 periods")
+    if not pump_settled(values["i_out_a"], values["i_out_early_a"],
+                        values["v_store_v"], values["v_store_early_v"]):
+        raise MeasureError(f"the {name} run had not settled")
 
 
 def pump_store(voc, rout, i_load):
@@ -396,11 +413,15 @@ vhold    hold     0      {v_hold}
 .control
 set num_threads=1
 save v(store) v(clk) i(vsout) i(vrail)
-let periods = {"ceil(1.2 * pump_stages^2) + 10" if floating else "ceil(5 * pump_stages^2 / 9.8696) + 15"}
+let periods = {PUMP_PERIODS}
 let tend = periods * period
 let tbeg = tend - 10 * period
+let tearly_end = tend - 50 * period
+let tearly_beg = tend - 60 * period
 set tend_value = "$&tend"
 set tbeg_value = "$&tbeg"
+set tearly_end_value = "$&tearly_end"
+set tearly_beg_value = "$&tearly_beg"
 tran 1u $tend_value 0 {step!r}
 if time[length(time)-1] < tend*0.999999
   echo "model: the pump run ended early"
@@ -408,12 +429,18 @@ else
   meas tran m_iout avg i(vsout) from=$tbeg_value to=$tend_value > /dev/null
   meas tran m_irail avg i(vrail) from=$tbeg_value to=$tend_value > /dev/null
   meas tran m_vstore avg v(store) from=$tbeg_value to=$tend_value > /dev/null
+  meas tran m_iout_early avg i(vsout) from=$tearly_beg_value to=$tearly_end_value > /dev/null
+  meas tran m_vstore_early avg v(store) from=$tearly_beg_value to=$tearly_end_value > /dev/null
   let i_out = m_iout
   let i_rail = -m_irail
   let v_store = m_vstore
+  let i_out_early = m_iout_early
+  let v_store_early = m_vstore_early
   echo "i_out_a = $&i_out"
   echo "i_rail_a = $&i_rail"
   echo "v_store_v = $&v_store"
+  echo "i_out_early_a = $&i_out_early"
+  echo "v_store_early_v = $&v_store_early"
 end
 wrdata {name[:-3]}.txt v(store) v(clk)
 .endc
@@ -765,7 +792,7 @@ def run_rail(folder, decks, root, runs):
 def run_full(folder, decks, root, runs, step_scale, compare=True):
     """Characterise, run the model and, where compare, the transistors' steady state."""
     pump_step = PUMP_STEP * step_scale
-    pump_figures = ["i_out_a", "i_rail_a", "v_store_v"]
+    pump_figures = ["i_out_a", "i_rail_a", "v_store_v", "i_out_early_a", "v_store_early_v"]
     steady_figures = ["level_v", "average_from_s"]
 
     def period(logs):
@@ -806,6 +833,9 @@ def run_full(folder, decks, root, runs, step_scale, compare=True):
         for name in ("steady_low", "steady_high", "pump_float"):
             del jobs[name]
     logs = runs.schedule(jobs)
+    for name in ("pump_low", "pump_high", "pump_rail", "pump_float"):
+        if name in logs:
+            check_settled(name, log_figures(logs[name], pump_figures))
 
     # parameters
     figures = detector_figures(folder, logs["det"])

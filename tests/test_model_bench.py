@@ -64,6 +64,15 @@ class PumpFit(unittest.TestCase):
         with self.assertRaises(MeasureError):
             model.pump_fit(7.0, 9.0, 20e-9, 0.0, 300e-9, 100e-9)
 
+    def test_settled(self):
+        self.assertTrue(model.pump_settled(20e-9, 19.5e-9, 9.0, 9.0))
+        self.assertFalse(model.pump_settled(20e-9, 15e-9, 9.0, 9.0))
+        self.assertFalse(model.pump_settled(15e-9, 20e-9, 9.0, 9.0))
+        self.assertFalse(model.pump_settled(4e-9, 4e-9, 10.50, 10.45))
+        self.assertFalse(model.pump_settled(4e-9, 4e-9, 10.45, 10.50))
+        # near zero output the floor, not the share, applies
+        self.assertTrue(model.pump_settled(0.1e-9, -0.05e-9, 9.0, 9.0))
+
     def test_store_on_load(self):
         self.assertAlmostEqual(model.pump_store(11.0, 80e6, 4e-9), 10.68, places=9)
 

@@ -133,7 +133,88 @@ the wrong tap) and one planted layout fault (a dropped via on a phase line) are
 caught by the sign-off runs. The crossings of the specification's ranges and
 the longer runs are recorded in `doc/design_review.rst`.
 
-## 3. Use
+## 3. Model
+
+`model/cedstore_model.sv` is a real-number SystemVerilog model of the whole
+IP for Icarus Verilog (`iverilog -g2012`). The rail is the harvester's Norton
+current into the 100 pF harvester capacitor and the core's own decoupling,
+less its 20 MOhm shunt, the overhead current and the pump's rail current,
+and is clamped at the 1.9 V limiter. While run is high the pump is an
+open-circuit voltage VOC + VOC_PER_VRAIL (rail - V_RAIL_REF) behind ROUT,
+which delivers into the store only while above it, and it draws
+I_RUN + RAIL_PER_OUT x its output current from the rail. The detector sets
+rail_hi at VH and clears it at VL, and the limit sets full at VLIM and clears
+it below VLIM_RELEASE. The clock toggles at F_CLK while run is not low, an
+unknown run included, and parks low otherwise. The control law is the
+control logic itself (`rtl/cedstore_ctrl.sv`), instantiated inside the model.
+The model integrates at a fixed 1 us step.
+
+The model has the following ports.
+
+| Port | Direction | Type | Function |
+|---|---|---|---|
+| test_en | input | logic | test enable |
+| i_harvest | input | real | harvester Norton current (A) |
+| i_load | input | real | store load (A) |
+| i_rail_extra | input | real | extra rail load (A), to collapse the rail |
+| v_rail | output | real | rail (V) |
+| v_store | output | real | store (V) |
+| rail_hi | output | logic | detector output |
+| full | output | logic | store at VLIM |
+| clk | output | logic | clock |
+| run | output | logic | pump enable |
+
+The model testbench (`signoff sim signoff/cedstore.toml model --corner C`,
+`scripts/cedstore_model.py`) sets every parameter from block simulations at
+its own corner, with the drawn core extracted, and runs them two at a time.
+The table lists the parameters with their figures at tt.
+
+| Parameter | Meaning | Unit | How measured | tt |
+|---|---|---|---|---|
+| VH, VL | detector thresholds | V | detector on 20 mV/ms rail ramps up and down | 1.770, 1.494 |
+| VLIM, VLIM_RELEASE | limit trip and release | V | limit on 2.5 V/s store ramps up and down | 9.247, 9.240 |
+| F_CLK | clock frequency | kHz | bias and oscillator with the drivers and 75 pF phase loads, 10 periods | 20.48 |
+| I_IDLE | rail current beside the core, clock stopped | nA | bias, oscillator, detector, limit and logic, test_en low | 10.5 |
+| I_CLOCKED | the same with the clock running | nA | as I_IDLE, test_en high, 10 periods | 14.3 |
+| C_DECAP | rail decoupling of the core | pF | rail charge of the stopped core on a 1.5 V to 1.75 V ramp | 355.5 |
+| VOC, ROUT | pump open-circuit voltage and output resistance at a 1.6 V rail | V, MOhm | core clocked at F_CLK, store held at 7 V and 9 V | 10.73, 74.6 |
+| VOC_PER_VRAIL | change of VOC per volt of rail | V/V | store held at 7 V with a 1.75 V rail, ROUT as at 1.6 V | 14.2 |
+| RAIL_PER_OUT | pump rail current per unit of output current | A/A | rail currents of the two held runs | 12.95 |
+| I_RUN | pump rail current at no output | nA | the same line at zero output | 170.8 |
+
+The 100 pF harvester capacitor, its 20 MOhm shunt and its 1.9 V limiter are
+those of the specification, and V_RAIL_REF is 1.6 V.
+
+The testbench then runs the whole circuit's steady state on transistors as
+the steady testbench does (two starts 0.5 V either side of 9.25 V, at least
+400 periods, 1.6 V rail, 4 nA, 10 pF store, test_en asserted), and the model
+in the same conditions with its rail held at 1.6 V. It prints `error_mv`,
+the difference of the two settled stores. Both stores sit on the limit, so
+it also compares the core alone on a floating 10 pF store and a 4 nA load
+with VOC - ROUT x 4 nA (`pump_error_mv`). Last, the model charges a 1 nF
+store from empty on the 300 nA harvester with test_en low and no load, and
+prints the time to VLIM (`t_full_s`) and the energy above a 1.8 V floor at
+that moment (`usable_nj`, 0.5 C (V^2 - 1.8^2)). Its trace goes to
+`model_charge.csv` in the run folder. The 1 nF figures at a 0.5 us step are
+printed beside them.
+
+The results below come from the model testbench run at each corner with
+`signoff sim -j 1 --samples 0 --at vdd=1.6 signoff/cedstore.toml model
+--corner C`. The transistor figures are from the extracted core, and
+usable_nj and t_full_s from the model.
+
+| Corner | Model store | Transistor store | error_mv | Pump alone, model and transistors | pump_error_mv | usable_nj | t_full_s |
+|---|---|---|---|---|---|---|---|
+| tt | 9.244 V | 9.203 V | 41.7 | 10.433 V, 10.486 V | 52.7 | 41.13 | 0.765 |
+
+The `model_rail` testbench (`signoff sim signoff/cedstore.toml model_rail
+--corner C`) characterises the detector alone and prints the rail levels at
+which the model's rail_hi rises and falls as the harvester lifts the rail,
+with every other parameter at its nominal value. The model_vh and model_vl
+rows hold them to the specification's VH and VL windows, and the planted
+detector tap fault fails model_vh (1.511 V at tt).
+
+## 4. Use
 
 The project needs these tools: the `signoff` command of this machine, which
 is the project's sign-off, ngspice, Magic and KLayout for the core's layout,
@@ -162,7 +243,7 @@ that they hold each half under 5.0 V with 1 TOhm across the other half.
 test_en may be left open, and a pull-down inside the IP then holds it low.
 A step-down regulator will serve the tag from the store.
 
-## 4. Documents
+## 5. Documents
 
 | Document | Contents |
 |---|---|
