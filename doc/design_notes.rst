@@ -849,3 +849,44 @@ block given its own supply or probe. Those earlier runs are not kept.
 7.11 Via at the end of a tie
    The clk exit via2 sat exactly at the end of its metal3 tie, which broke
    m3.1 and m3.4. The tie now runs 0.2 um past the via.
+
+8. Model
+========
+
+8.1 Pump line read before the core had settled
+   The pump runs of the model testbench first lasted 5 N^2/pi^2 + 15 clock
+   periods, as in the pump testbench. At ss_cold the extracted core held at
+   9 V gave -0.12 nA for its first 4 ms and only then rose, to 6.2 nA after
+   12 ms, because its ladder starts above its state and near open circuit
+   the diodes carry too little to pull it down quickly. The fit refused the
+   line. Every pump run now lasts 300 periods, and the testbench fails unless
+   the output current over the last ten periods lies within 5 % (or 0.2 nA)
+   of that over periods 241-250 and the store within 20 mV.
+
+8.2 Rail capacitance from an AC run
+   The core's rail decoupling was first read from a 1 kHz AC run of the
+   stopped core. Its operating point failed gmin and source stepping and
+   fell back to a transient one. The capacitance is now the rail charge of a
+   transient ramp from 1.5 V to 1.75 V, the detector's window, divided by
+   0.25 V (355.5 pF at tt).
+
+8.3 Pump runs without their period
+   The first pump decks set the clock period with .param alone, so the
+   control block had no period, the transient had no stop time, and the
+   failed measures printed empty figures. The script found them only after
+   every other run had ended. The period is now a .csparam as well, and each
+   log must hold its figures as soon as its run ends, or the other runs are
+   stopped and the testbench fails.
+
+8.4 Detector load missing from the netlist
+   The detector and limit decks load their comparator with the logic's
+   sky130_fd_sc_hd__nor2_1, which the sign-off's netlist holds only when
+   cedstore_ctrl is among the testbench's cells. model_rail now lists it.
+
+8.5 Model testbench run twice at a corner
+   The usable_energy row has no rail of its own, so the sign-off runs the
+   model testbench at each corner's own rail as well as at the 1.6 V of the
+   model row. The first trial at tt ran both at once, four ngspice runs in
+   all. At a rail other than 1.6 V the testbench now characterises the blocks
+   and runs the model, and leaves out the transistors' steady state and the
+   floating pump. At tt both runs are at 1.6 V and both compare.

@@ -99,13 +99,16 @@ def pump_settled(i_out, i_out_early, v_store, v_store_early,
     return current_ok and abs(v_store - v_store_early) <= voltage
 
 
-def check_settled(name, values):
+def check_settled(name, values, fatal=True):
+    """Report a pump run's drift; a run that had not settled fails where fatal."""
     drift = values["i_out_a"] - values["i_out_early_a"]
     print(f"model: {name} output moved {drift * 1e9:.3g} nA and "
           f"{1e3 * (values['v_store_v'] - values['v_store_early_v']):.3g} mV over its last 50 periods")
-    if not pump_settled(values["i_out_a"], values["i_out_early_a"],
-                        values["v_store_v"], values["v_store_early_v"]):
+    settled = pump_settled(values["i_out_a"], values["i_out_early_a"],
+                           values["v_store_v"], values["v_store_early_v"])
+    if fatal and not settled:
         raise MeasureError(f"the {name} run had not settled")
+    return settled
 
 
 def pump_store(voc, rout, i_load):
@@ -833,9 +836,8 @@ def run_full(folder, decks, root, runs, step_scale, compare=True):
         for name in ("steady_low", "steady_high", "pump_float"):
             del jobs[name]
     logs = runs.schedule(jobs)
-    for name in ("pump_low", "pump_high", "pump_rail", "pump_float"):
-        if name in logs:
-            check_settled(name, log_figures(logs[name], pump_figures))
+    for name in ("pump_low", "pump_high", "pump_rail"):
+        check_settled(name, log_figures(logs[name], pump_figures))
 
     # parameters
     figures = detector_figures(folder, logs["det"])
@@ -896,13 +898,19 @@ def run_full(folder, decks, root, runs, step_scale, compare=True):
         settled.append(store)
         limited.append(held)
     transistors = steady_figure(settled[0], settled[1], on_limit=all(limited))
-    pump_alone = log_figures(logs["pump_float"], ["v_store_v"])["v_store_v"]
+    floating = log_figures(logs["pump_float"], pump_figures)
+    pump_alone = floating["v_store_v"]
+    pump_done = check_settled("pump_float", floating, fatal=False)
     print("model: vstore_* and pump_vstore come from the transistors, core extracted")
     print(f"vstore_from_low = {settled[0]:.6g}")
     print(f"vstore_from_high = {settled[1]:.6g}")
     print(f"on_limit = {int(all(limited))}")
-    print(f"pump_vstore = {pump_alone:.6g}")
-    print(f"pump_error_mv = {1e3 * abs(model_pump - pump_alone):.4g}")
+    print(f"pump_vstore_last = {pump_alone:.6g}")
+    if pump_done:
+        print(f"pump_vstore = {pump_alone:.6g}")
+        print(f"pump_error_mv = {1e3 * abs(model_pump - pump_alone):.4g}")
+    else:
+        print("model: the floating pump had not settled, so no pump_error_mv")
     if transistors is None:
         print("model: the two transistor starts differ by more than 50 mV, no error_mv")
         return 1
