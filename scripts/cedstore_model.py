@@ -217,6 +217,23 @@ def log_figures(path, names):
 # Decks
 # ----------------------------------------------------------------------------
 
+def pump_nodes(profile):
+    """Nodes that a starting profile sets, in its order."""
+    return re.findall(r"^\.ic v\(([^)]+)\)", profile, re.M)
+
+
+def final_state(log):
+    """The .ic lines that a pump run printed for its last instant."""
+    with open(log, errors="replace") as handle:
+        lines = [line.strip() for line in handle if line.startswith(".ic v(")]
+    for line in lines:
+        if not re.match(r"^\.ic v\([^)]+\)=[-+0-9.eE]+$", line):
+            raise MeasureError(f"unreadable final state: {line!r}")
+    if not lines:
+        raise MeasureError(f"{log} holds no final state")
+    return "\n".join(lines) + "\n"
+
+
 def subckt_text(path, name):
     """One subcircuit of a file, from .subckt to .ends."""
     lines, inside = [], False
@@ -382,9 +399,20 @@ echo "rail_charge_c = $&rail_charge_c"
 
     # --- pump line -------------------------------------------------------------
 
-    def pump(self, name, period, v_rail, v_hold, floating=False, v_start=None, step=PUMP_STEP):
-        """The drawn core clocked at the measured period, store held or floating."""
+    def pump(self, name, period, v_rail, v_hold, floating=False, v_start=None, step=PUMP_STEP,
+             state=None):
+        """The drawn core clocked at the measured period, store held or floating.
+
+        state replaces the starting profile with .ic lines of another run's
+        last instant, which lies at the same clock phase as this run's start.
+        """
         v_start = v_hold if v_start is None else v_start
+        start = state if state is not None else self.profile("xcore.")
+        nodes = pump_nodes(self.profile("xcore."))
+        finals = "\n".join(f"let n{index} = v({node})[length(time)-1]\n"
+                            f"echo \".ic v({node})=$&n{index}\""
+                            for index, node in enumerate(nodes))
+        saved = " ".join(f"v({node})" for node in nodes)
         r_hold = "1e13" if floating else "1k"
         return self.write(name, self.preamble(
             "cedstore model: drawn core clocked, store held or floating") + f"""
@@ -410,12 +438,12 @@ rhold    sense    hold   {r_hold}
 vhold    hold     0      {v_hold}
 
 .ic v(store)={{vst}} v(smid)={{vst/2}}
-{self.profile("xcore.")}
+{start}
 .option method=gear reltol=1e-3 abstol=1e-14 vntol=1e-6 gmin=1e-16
 
 .control
 set num_threads=1
-save v(store) v(clk) i(vsout) i(vrail)
+save v(store) v(clk) i(vsout) i(vrail) {saved}
 let periods = {PUMP_PERIODS}
 let tend = periods * period
 let tbeg = tend - 10 * period
@@ -445,6 +473,7 @@ else
   echo "i_out_early_a = $&i_out_early"
   echo "v_store_early_v = $&v_store_early"
 end
+{finals}
 wrdata {name[:-3]}.txt v(store) v(clk)
 .endc
 .end
@@ -810,8 +839,11 @@ def run_full(folder, decks, root, runs, step_scale, compare=True):
     def floating(logs):
         fit = line(logs)
         start = min(16.0, max(3.0, pump_store(fit["VOC"], fit["ROUT"], I_STEADY_LOAD)))
+        # The held 9 V run ends near the floating state, so the floating run
+        # starts from its last instant rather than from the profile, which
+        # at ss_cold left the store 60 mV from settled after 300 periods.
         return decks.pump("pump_float.sp", period(logs), V_RAIL, start, floating=True,
-                          step=pump_step)
+                          step=pump_step, state=final_state(logs["pump_high"]))
 
     jobs = {
         "osc": ((), lambda logs: decks.osc(), ["f_clk_hz"]),
