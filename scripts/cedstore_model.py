@@ -454,7 +454,7 @@ set tbeg_value = "$&tbeg"
 set tearly_end_value = "$&tearly_end"
 set tearly_beg_value = "$&tearly_beg"
 tran 1u $tend_value 0 {step!r}
-if time[length(time)-1] < tend*0.999999
+if time[length(time)-1] < tend - period / 100
   echo "model: the pump run ended early"
 else
   meas tran m_iout avg i(vsout) from=$tbeg_value to=$tend_value > /dev/null
