@@ -125,6 +125,8 @@ their worst figures in the same run.
 | limit_history, trip against store history | at most 20 mV | 45.2 mV (ss_cold) | schematic | pending |
 | first_trip, first trip after a charge from empty | within 50 mV | 122.9 mV (ss_cold; tt 97.5 mV) | schematic | pending |
 | rail_floor, least rail in start-up | at least 1.2 V | 1.41 V (ff_hot) | extracted core | met |
+| model_vh, model's rail level where rail_hi rises | 1.70-1.85 V | 1.759-1.770 V | model, detector schematic | met |
+| model_vl, model's rail level where rail_hi falls | 1.45-1.58 V | 1.492-1.497 V | model, detector schematic | met |
 
 `signoff/pending` lists every row that is not met, with its figure and
 reason, and every part not yet built. Two planted circuit faults (the bias
@@ -177,10 +179,10 @@ The table lists the parameters with their figures at tt.
 | I_IDLE | rail current beside the core, clock stopped | nA | bias, oscillator, detector, limit and logic, test_en low | 10.5 |
 | I_CLOCKED | the same with the clock running | nA | as I_IDLE, test_en high, 10 periods | 14.3 |
 | C_DECAP | rail decoupling of the core | pF | rail charge of the stopped core on a 1.5 V to 1.75 V ramp | 355.5 |
-| VOC, ROUT | pump open-circuit voltage and output resistance at a 1.6 V rail | V, MOhm | core clocked at F_CLK, store held at 7 V and 9 V | 10.73, 74.6 |
-| VOC_PER_VRAIL | change of VOC per volt of rail | V/V | store held at 7 V with a 1.75 V rail, ROUT as at 1.6 V | 14.2 |
-| RAIL_PER_OUT | pump rail current per unit of output current | A/A | rail currents of the two held runs | 12.95 |
-| I_RUN | pump rail current at no output | nA | the same line at zero output | 170.8 |
+| VOC, ROUT | pump open-circuit voltage and output resistance at a 1.6 V rail | V, MOhm | core clocked at F_CLK, store held at 7 V and 9 V, 300 periods | 10.76, 75.1 |
+| VOC_PER_VRAIL | change of VOC per volt of rail | V/V | store held at 7 V with a 1.75 V rail, ROUT as at 1.6 V | 14.3 |
+| RAIL_PER_OUT | pump rail current per unit of output current | A/A | rail currents of the two held runs | 13.34 |
+| I_RUN | pump rail current at no output | nA | the same line at zero output | 150.0 |
 
 The 100 pF harvester capacitor, its 20 MOhm shunt and its 1.9 V limiter are
 those of the specification, and V_RAIL_REF is 1.6 V.
@@ -200,12 +202,20 @@ printed beside them.
 
 The results below come from the model testbench run at each corner with
 `signoff sim -j 1 --samples 0 --at vdd=1.6 signoff/cedstore.toml model
---corner C`. The transistor figures are from the extracted core, and
-usable_nj and t_full_s from the model.
+--corner C`. The transistor stores are from the extracted core, and the
+model stores, usable_nj and t_full_s from the model. At tt and ss_cold the
+floating pump still started from the generic profile, and it had not
+settled after 300 periods (60 mV and 56 mV over the last 50), so those rows
+give its last value and no pump_error_mv.
 
 | Corner | Model store | Transistor store | error_mv | Pump alone, model and transistors | pump_error_mv | usable_nj | t_full_s |
 |---|---|---|---|---|---|---|---|
-| tt | 9.244 V | 9.203 V | 41.7 | 10.433 V, 10.486 V | 52.7 | 41.13 | 0.765 |
+| tt | 9.244 V (on the limit) | 9.203 V | 41.8 | 10.458 V, 10.609 V and rising | none | 41.13 | 0.752 |
+| ss_cold | 9.142 V (on the pump) | 9.105 V | 36.4 | 9.142 V, 9.065 V and rising | none | 40.72 | 1.226 |
+
+The 1 nF figures agree within 0.03 % at a 0.5 us model step (t_full_s
+0.7524 s at tt). The pump line at tt agrees within 0.7 % in output current
+and 1.3 % in rail current with the held runs at half their 0.5 us step.
 
 The `model_rail` testbench (`signoff sim signoff/cedstore.toml model_rail
 --corner C`) characterises the detector alone and prints the rail levels at
