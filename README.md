@@ -214,8 +214,9 @@ give its last value and no pump_error_mv.
 | ss_cold | 9.142 V (on the pump) | 9.105 V | 36.4 | 9.142 V, 9.065 V and rising | none | 40.72 | 1.226 |
 
 The 1 nF figures agree within 0.03 % at a 0.5 us model step (t_full_s
-0.7524 s at tt). The pump line at tt agrees within 0.7 % in output current
-and 1.3 % in rail current with the held runs at half their 0.5 us step.
+0.7524 s at tt). Run again at half their 0.5 us step, the held pump runs at tt
+moved the output currents by under 0.7 % and the rail currents by under
+1.3 %, which moves VOC by 12 mV and ROUT by 1 %.
 
 The `model_rail` testbench (`signoff sim signoff/cedstore.toml model_rail
 --corner C`) characterises the detector alone and prints the rail levels at
