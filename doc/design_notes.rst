@@ -890,3 +890,14 @@ block given its own supply or probe. Those earlier runs are not kept.
    all. At a rail other than 1.6 V the testbench now characterises the blocks
    and runs the model, and leaves out the transistors' steady state and the
    floating pump. At tt both runs are at 1.6 V and both compare.
+
+8.6 Floating pump slower than its ladder constant (open)
+   The model testbench compares the core alone on a floating 10 pF store and
+   a 4 nA load with the model's VOC - ROUT x 4 nA. Started from the generic
+   profile, the store first fell by about 0.5 V and then rose, and after
+   300 periods it was still rising by 60 mV (tt) and 56 mV (ss_cold) over
+   the last 50. Started from the last instant of the held 9 V run, it rose
+   111 mV over the last 50 periods at ff_hot. Near open circuit the diodes
+   carry only the load, so the ladder settles far more slowly than three of
+   its small-signal constants. pump_error_mv is printed only for a settled
+   run, and none has settled yet.

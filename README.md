@@ -92,10 +92,11 @@ the _mc rows.
 | start-up, bursts | at least 3 | 7 (ff_hot; tt 11, ss_cold 10) | extracted core | met |
 | start-up, least store rise | at least 1 mV | 89.2 mV (ss_cold) | extracted core | met |
 | leakage back through the stopped pump | at most 1 nA | 0.013 nA (ff_hot) | extracted core | met |
-| model against transistors | at most 150 mV | not built | | pending |
+| model against transistors | at most 150 mV | 41.8 mV (tt; ss_cold 36.4 mV, ff_hot 5.9 mV) | model and extracted core | met |
 | control logic testbench, reset test, flow | 0 failures, 0 unknowns, no negative slack | not built | | pending |
 | stretch: efficiency | at least 20 % | 24.2 % (tt) | extracted core | met |
 | stretch: store voltage | at least 8.0 V | 9.20 V (tt) | extracted core | met |
+| stretch: usable energy, 1 nF from empty | printed | 41.13 nJ (tt; ss_cold 40.72 nJ) | model | printed |
 
 The overhead figure is the average rail current over 20 clock periods of a
 transient that starts after a 1 ms rail ramp, with test_en raised after the
@@ -204,14 +205,16 @@ The results below come from the model testbench run at each corner with
 `signoff sim -j 1 --samples 0 --at vdd=1.6 signoff/cedstore.toml model
 --corner C`. The transistor stores are from the extracted core, and the
 model stores, usable_nj and t_full_s from the model. At tt and ss_cold the
-floating pump still started from the generic profile, and it had not
-settled after 300 periods (60 mV and 56 mV over the last 50), so those rows
-give its last value and no pump_error_mv.
+floating pump started from the generic profile, and at ff_hot from the last
+instant of the held 9 V run. It had not settled after 300 periods at any
+corner (60, 56 and 111 mV over the last 50), so the table gives its last
+value and no pump_error_mv.
 
 | Corner | Model store | Transistor store | error_mv | Pump alone, model and transistors | pump_error_mv | usable_nj | t_full_s |
 |---|---|---|---|---|---|---|---|
 | tt | 9.244 V (on the limit) | 9.203 V | 41.8 | 10.458 V, 10.609 V and rising | none | 41.13 | 0.752 |
 | ss_cold | 9.142 V (on the pump) | 9.105 V | 36.4 | 9.142 V, 9.065 V and rising | none | 40.72 | 1.226 |
+| ff_hot | 9.248 V (on the limit) | 9.254 V | 5.9 | 12.454 V, 12.362 V and rising | none | 41.13 | 1.072 |
 
 The 1 nF figures agree within 0.03 % at a 0.5 us model step (t_full_s
 0.7524 s at tt). Run again at half their 0.5 us step, the held pump runs at tt
