@@ -15,21 +15,27 @@ module cedstore_ctrl (
   assign request = !full && (rail_hi || test_en);
 
   // The clock is parked while run is low, so a burst starts on the request
-  // itself. Each register is set at once by the request and samples it at
-  // one clock edge, so a released request holds run until the edge that ends
-  // the phase in progress. A register that goes metastable on that edge has
-  // the drivers' break-before-make gap (at least 0.65 us) to settle before a
-  // new phase could start.
+  // itself. Each register is set at once by the request and cleared by the
+  // clock edge of its own sense, so a released request holds run until the
+  // edge that ends the phase in progress. A register whose set is released
+  // on that edge may go metastable, and it has the drivers' break-before-make
+  // gap (at least 0.65 us) to settle before a new phase could start.
+  //
+  // full clears both registers as well. The clock may park with both still
+  // set, and without the clear, run would rise with no request when full is
+  // released and pump one phase from a rail that the detector has let go.
   logic held_rise;
   logic held_fall;
 
-  always_ff @(posedge clk or posedge request)
-    if (request) held_rise <= 1'b1;
-    else         held_rise <= 1'b0;
+  always_ff @(posedge clk or posedge request or posedge full)
+    if      (full)    held_rise <= 1'b0;
+    else if (request) held_rise <= 1'b1;
+    else              held_rise <= 1'b0;
 
-  always_ff @(negedge clk or posedge request)
-    if (request) held_fall <= 1'b1;
-    else         held_fall <= 1'b0;
+  always_ff @(negedge clk or posedge request or posedge full)
+    if      (full)    held_fall <= 1'b0;
+    else if (request) held_fall <= 1'b1;
+    else              held_fall <= 1'b0;
 
   // full stops the pump at once, so the store never gains a part phase past
   // the limit
