@@ -14,7 +14,7 @@ PROFILES  := benches/pump_profile.inc benches/pump_profile_core.inc benches/pump
 SPLIT     := benches/split_hold.inc benches/split_meas.inc
 GENERATED := spice/cedstore_pump.spice $(PROFILES) $(SPLIT) benches/ratings_meas.inc benches/ratings_save.inc
 
-.PHONY: all layout sim crossings unit signoff signoff-core test clean
+.PHONY: all layout flow ctrl-spice sim crossings unit signoff signoff-core test clean
 
 # ----------------------------------------------------------------------------
 # Sources generated from scripts
@@ -44,6 +44,19 @@ build/layout/cedstore_core.gds: layout/cedstore_core.tcl layout/mim_clear.drc
 		</dev/null >magic.log 2>&1
 	@test -s $@ || { grep -A8 "cedstore_core.tcl:" build/layout/magic.log; echo "layout: no GDS written" >&2; exit 1; }
 	$(KLAYOUT) -b -r layout/mim_clear.drc -rd input=$@ || { rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Control logic through the stock flow
+# ----------------------------------------------------------------------------
+
+# The flow reuses whatever is up to date under build/flow and prints its
+# slack and violations.
+flow:
+	flow/run_flow.sh
+
+# the transistor netlist of the logic, from the flow just run
+ctrl-spice: flow
+	cp build/flow/cedstore_ctrl.spice spice/cedstore_ctrl.spice
 
 # ----------------------------------------------------------------------------
 # Main job: the whole circuit at the typical corner
@@ -85,7 +98,7 @@ signoff-core: all layout
 	mkdir -p build
 	set -o pipefail; $(SIGNOFF) run signoff/core.toml 2>&1 | tee build/signoff-core.log
 
-test: all unit signoff-core signoff
+test: all unit flow signoff-core signoff
 
 clean:
 	rm -rf build

@@ -7,7 +7,10 @@
 module ctrl_tb;
 
   localparam real HALF_NS = 12500.0;
-  localparam real SKEW_NS = 5.0;      // run against its clock edge, gates included
+
+  // --------------------------------------------------------------------------
+  // Logic alone, with the oscillator stand-in
+  // --------------------------------------------------------------------------
 
   logic clk;
   logic rail_hi = 1'b0;
@@ -15,103 +18,98 @@ module ctrl_tb;
   logic test_en = 1'b0;
   wire  run;
 
-  cedstore_ctrl dut (.clk(clk), .rail_hi(rail_hi), .full(full), .test_en(test_en), .run(run));
-  ctrl_clock    osc (.run(run), .clk(clk));
+  cedstore_ctrl dut   (.clk(clk), .rail_hi(rail_hi), .full(full), .test_en(test_en), .run(run));
+  ctrl_clock    osc   (.run(run), .clk(clk));
+  ctrl_check    check (.clk(clk), .rail_hi(rail_hi), .full(full), .test_en(test_en), .run(run));
 
   // --------------------------------------------------------------------------
-  // Reference
+  // Logic inside the model of the whole IP
   // --------------------------------------------------------------------------
 
-  // A burst holds from the request until the first clock edge of either sense
-  // after its release. full ends it at once and forgets it.
-  wire  request = !full && (rail_hi || test_en);
-  logic held    = 1'bx;
-  wire  expected = !full && (request || held);
+  // Bursts under the detector from the harvester, a rail that collapses under
+  // a burst, and test_en past the detector. The model updates its comparators
+  // every 1 us, so some releases share a time step with a clock edge.
+  logic burst_test_en   = 1'b0;
+  real  burst_harvest   = 300e-9;
+  real  burst_load      = 4e-9;
+  real  burst_extra     = 0.0;
+  real  burst_rail;
+  real  burst_store;
+  logic burst_rail_hi;
+  logic burst_full;
+  logic burst_clk;
+  logic burst_run;
 
-  always @(request or full)
-    if (full)         held = 1'b0;
-    else if (request) held = 1'b1;
+  cedstore_model #(.F_CLK(40e3), .V_STORE_START(5.0)) burst_model (
+    .test_en(burst_test_en), .i_harvest(burst_harvest), .i_load(burst_load),
+    .i_rail_extra(burst_extra), .v_rail(burst_rail), .v_store(burst_store),
+    .rail_hi(burst_rail_hi), .full(burst_full), .clk(burst_clk), .run(burst_run));
+  ctrl_check burst_check (.clk(burst_clk), .rail_hi(burst_rail_hi), .full(burst_full),
+                          .test_en(burst_test_en), .run(burst_run));
 
-  always @(clk)
-    if (!request) held = 1'b0;
+  // The store starts just under its limit with a 10 mV release and a 1 nA
+  // load, so full cuts bursts under the detector and under test_en again and
+  // again.
+  logic limit_test_en   = 1'b0;
+  real  limit_harvest   = 300e-9;
+  real  limit_load      = 1e-9;
+  real  limit_extra     = 0.0;
+  real  limit_rail;
+  real  limit_store;
+  logic limit_rail_hi;
+  logic limit_full;
+  logic limit_clk;
+  logic limit_run;
 
-  // --------------------------------------------------------------------------
-  // Checks
-  // --------------------------------------------------------------------------
+  cedstore_model #(.F_CLK(40e3), .V_STORE_START(9.2), .V_RAIL_START(1.6),
+                   .VLIM_RELEASE(9.24)) limit_model (
+    .test_en(limit_test_en), .i_harvest(limit_harvest), .i_load(limit_load),
+    .i_rail_extra(limit_extra), .v_rail(limit_rail), .v_store(limit_store),
+    .rail_hi(limit_rail_hi), .full(limit_full), .clk(limit_clk), .run(limit_run));
+  ctrl_check limit_check (.clk(limit_clk), .rail_hi(limit_rail_hi), .full(limit_full),
+                          .test_en(limit_test_en), .run(limit_run));
 
-  int   failures = 0;
-  int   checks   = 0;
-  bit   powered  = 0;
-  real  last_edge = -1.0e9;
-  real  last_rise = -1.0e9;
-  real  last_full = -1.0e9;
-  real  released_at = -1.0e9;
-  int   bursts = 0;
-  int   edge_ends = 0;
+  bit   model_done = 0;
+  int   collapses  = 0;
+  int   full_cuts  = 0;
+
+  always @(posedge limit_full) full_cuts = full_cuts + 1;
+
+  initial begin
+    // detector bursts, then a collapse under each of three bursts
+    #8e6;
+    repeat (3) begin
+      wait (burst_run === 1'b1);
+      #(7300.0 + 4100.0 * collapses);
+      burst_extra = 5e-6;
+      #30e3;
+      burst_extra = 0.0;
+      collapses = collapses + 1;
+      #1e6;
+    end
+
+    // harvester gone, then test_en past the detector
+    burst_harvest = 0.0;
+    #6e6;
+    if (burst_rail_hi !== 1'b0) fail("model rail still above VL with no harvest");
+    burst_test_en = 1'b1;
+    #2e6;
+    burst_test_en = 1'b0;
+    #1e6;
+    model_done = 1;
+  end
+
+  initial begin
+    // limit cycles under the detector, then with test_en as well
+    #10e6;
+    limit_test_en = 1'b1;
+    #10e6;
+    limit_test_en = 1'b0;
+  end
 
   task automatic fail(input string what);
-    failures = failures + 1;
-    if (failures <= 20) $display("FAIL %0.1f ns: %s", $realtime, what);
+    check.fail(what);
   endtask
-
-  always @(clk) begin
-    last_edge = $realtime;
-    if (clk === 1'b1) last_rise = $realtime;
-    if ($realtime > 0.0) powered = 1;
-  end
-
-  always @(negedge request) released_at = $realtime;
-  always @(posedge full) last_full = $realtime;
-
-  // run follows the reference wherever the reference is known, sampled
-  // 5 ns after each tick
-  initial begin
-    #5;
-    forever begin
-      if (powered) begin
-        checks = checks + 1;
-        if ($isunknown(run)) fail("run unknown after the first clock edge");
-        else if (held !== 1'bx && run !== expected)
-          fail($sformatf("run %b against %b (rail_hi %b, test_en %b, full %b)",
-                         run, expected, rail_hi, test_en, full));
-      end
-      #10;
-    end
-  end
-
-  // A burst ends at the first clock edge after the release, or at full.
-  always @(negedge run) if (powered && !$isunknown(run)) begin
-    checks = checks + 1;
-    if (full) begin
-      if ($realtime - last_full > SKEW_NS) fail("run fell long after full");
-    end else begin
-      edge_ends = edge_ends + 1;
-      if ($realtime - last_edge > SKEW_NS) fail("burst ended between clock edges");
-      else if (last_edge < released_at) fail("burst ended at an edge before its release");
-      else if (request) fail("burst ended with the request still high");
-    end
-  end
-
-  // a burst starts only on a request
-  always @(posedge run) if (powered) begin
-    bursts = bursts + 1;
-    checks = checks + 1;
-    #1;
-    if (!request) fail("run rose without a request");
-  end
-
-  // After a burst no phase follows: only the park edge may fall.
-  always @(posedge clk) if (powered) begin
-    checks = checks + 1;
-    if (run === 1'b0) fail("rising clock edge with run low");
-  end
-
-  // full stops the pump at once
-  always @(posedge full) begin
-    #(SKEW_NS);
-    checks = checks + 1;
-    if (run !== 1'b0) fail("run still high after full");
-  end
 
   // --------------------------------------------------------------------------
   // Stimulus
@@ -127,8 +125,8 @@ module ctrl_tb;
     real start;
     start = $realtime;
     #(time_ns);
-    checks = checks + 1;
-    if (last_edge > start + 250.0) fail({what, ": clock edge while idle"});
+    check.checks = check.checks + 1;
+    if (check.last_edge > start + 250.0) fail({what, ": clock edge while idle"});
   endtask
 
   // Inputs move 3 ns after a tick, so they never share a time step with a
@@ -149,7 +147,7 @@ module ctrl_tb;
   initial begin
     // power-up with every input low: the first edge clears the registers
     #(5.0 * HALF_NS);
-    checks = checks + 1;
+    check.checks = check.checks + 1;
     if (run !== 1'b0) fail("run not low after power-up");
     quiet(4.0 * HALF_NS, "power-up");
 
@@ -160,7 +158,7 @@ module ctrl_tb;
       #3;
       set_rail(1'b1);
       #1;
-      checks = checks + 1;
+      check.checks = check.checks + 1;
       if (run !== 1'b1) fail("run did not follow rail_hi");
       into_phase(1'b1, 2.0 * HALF_NS + offset);
       set_rail(1'b0);
@@ -231,7 +229,7 @@ module ctrl_tb;
         #(3.0 * HALF_NS);
         set_full(1'b0);
         #1;
-        checks = checks + 1;
+        check.checks = check.checks + 1;
         if (run !== 1'b1) fail("run did not return when full fell");
         #(2.0 * HALF_NS);
         set_rail(1'b0);
@@ -284,12 +282,23 @@ module ctrl_tb;
     #(2.0 * HALF_NS);
     quiet(4.0 * HALF_NS, "end");
 
-    checks = checks + 1;
-    if (bursts < 20 || edge_ends < 10) fail($sformatf("only %0d bursts, %0d ended at an edge", bursts, edge_ends));
-    $display("bursts = %0d", bursts);
-    $display("edge_ends = %0d", edge_ends);
-    $display("checks = %0d", checks);
-    $display("failures = %0d", failures);
+    wait (model_done);
+
+    // every part of the run must have been reached
+    check.checks = check.checks + 1;
+    if (check.bursts < 20 || check.edge_ends < 10)
+      fail($sformatf("stand-in: %0d bursts, %0d ended at an edge", check.bursts, check.edge_ends));
+    if (burst_check.bursts < 10 || burst_check.edge_ends < 10 || collapses < 3)
+      fail($sformatf("model: %0d bursts, %0d ended at an edge", burst_check.bursts, burst_check.edge_ends));
+    if (full_cuts < 5 || limit_check.bursts < 5)
+      fail($sformatf("model at the limit: %0d trips, %0d bursts", full_cuts, limit_check.bursts));
+
+    $display("bursts_standin = %0d", check.bursts);
+    $display("bursts_model = %0d", burst_check.bursts);
+    $display("bursts_limit = %0d", limit_check.bursts);
+    $display("limit_trips = %0d", full_cuts);
+    $display("checks = %0d", check.checks + burst_check.checks + limit_check.checks);
+    $display("failures = %0d", check.failures + burst_check.failures + limit_check.failures);
     $finish;
   end
 

@@ -54,7 +54,10 @@ cwp2     p2   vss 20f
 xdecap   rail vss                            cedstore_decap
 xdet     rail vref rail_hi vss               cedstore_det
 xlim     rail store vref full vss            cedstore_lim
-xctrl    rail rail_hi full test_en run vss   cedstore_ctrl
+xctrl    rail clk rail_hi full test_en run vss  cedstore_ctrl
+
+* the test pin's pull-down of the top cell
+xtpd     test_en vss vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vground  vss 0 0
 vmid     mid 0 {vdd/2}
 

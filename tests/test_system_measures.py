@@ -9,7 +9,8 @@ import unittest
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from deck_cases import VDD, run_deck  # noqa: E402
 
-CELLS = ("xbias", "xosc", "xdrv", "xdet", "xlim", "xctrl", "xcrail", "cwp1", "cwp2", "xdecap")
+CELLS = ("xbias", "xosc", "xdrv", "xdet", "xlim", "xctrl", "xtpd", "xcrail", "cwp1", "cwp2",
+         "xdecap")
 
 
 def clock(frequency):
