@@ -35,10 +35,13 @@ export DIE_AREA  = 0 0 50 50
 export CORE_AREA = 5 5 45 45
 export PLACE_DENSITY = 0.30
 
-# The logic runs from the rail inside the overhead budget, so ports keep no
-# buffers and the clock tree takes the smallest clock buffer.
+# The logic's leakage is budgeted at 0.1 nA, and nothing here is fast, so
+# synthesis maps for area, ports keep no buffers, and the clock tree takes the
+# smallest clock buffer with no dummy loads.
+export ABC_AREA          = 1
 export DONT_BUFFER_PORTS = 1
-export CTS_BUF_LIST      = sky130_fd_sc_hd__clkbuf_1
+export CTS_ARGS          = -buf_list sky130_fd_sc_hd__clkbuf_1 -root_buf sky130_fd_sc_hd__clkbuf_1 \
+                           -dont_use_dummy_load -repair_clock_nets
 
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0
