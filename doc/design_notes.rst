@@ -775,6 +775,42 @@ block given its own supply or probe. Those earlier runs are not kept.
    needs a phase-end signal (clk or one from the drivers) at the control
    logic, whose ports do not carry one yet.
 
+6.4 Burst registers left set by the store limit
+   The first clocked logic held a released request in two registers, each
+   set by the request and cleared by the clock edge of its own sense. full
+   stopped run but left both registers as they were, and with the clock
+   parked low neither was cleared. When full fell with no request, run rose
+   and the pump ran one phase from a rail that the detector had let go. The
+   logic testbench found it as 3,450 failures, all in the case of a request
+   that leaves while full is high. full now clears both registers
+   (sky130_fd_sc_hd__dfbbp_1 and dfbbn_1, set by the request and cleared by
+   full), and ctrl_tb reads 0 failures.
+
+6.5 Two asynchronous loads in the flow's front end
+   The SystemVerilog front end built into Yosys (read_slang) stops on a
+   register with both an asynchronous set and clear ("multiple asynchronous
+   loads unsupported"). The flow reads the RTL with the Yosys Verilog front
+   end instead, which maps both registers onto the kit's set-and-clear
+   flip-flops.
+
+6.6 Power grid on a small die
+   With a 30 um core the stock grid stopped with PDN-0185, because a strap
+   pair of metal5 at its 13.6 um offset does not fit. The core is now 40 um
+   square.
+
+6.7 Logic leakage at the budget
+   The first flow netlist buffered every port, built the clock tree of
+   clkbuf_8 cells and added a delay cell on full to repair a hold margin.
+   The logic is now mapped for area, with no port buffers, clkbuf_1 in the
+   clock tree and no dummy clock loads. On the schematic the logic alone
+   (testbench ctrl_leak, tt, clock parked, every input low) draws 98.1 pA
+   against the 0.1 nA of the overhead budget. The first flow netlist read
+   98.5 pA, of which the two flip-flops drew 65 pA, the four clock buffers
+   14.5 pA and the resized a211oi_2 10 pA. The flip-flops set the floor, so
+   the margin is small and the row ctrl_leakage holds it. The clocked logic
+   raised the overhead testbench at tt from 23.8 nA to 25.5 nA, which is its
+   switching at about 20 kHz.
+
 7. Layout of the core
 =====================
 

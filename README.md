@@ -93,7 +93,9 @@ the _mc rows.
 | start-up, least store rise | at least 1 mV | 89.2 mV (ss_cold) | extracted core | met |
 | leakage back through the stopped pump | at most 1 nA | 0.013 nA (ff_hot) | extracted core | met |
 | model against transistors | at most 150 mV | not built | | pending |
-| control logic testbench, reset test, flow | 0 failures, 0 unknowns, no negative slack | not built | | pending |
+| control logic testbench, reset test | 0 failures, 0 unknowns | 0, 0 | model, RTL and gate level in Icarus | met |
+| control logic slack, slow and fast, 5 % derate | at least 0 ns | setup 96.7 ns, hold 0.47 ns (fast) | stock flow, routed | met |
+| control logic routing and antenna violations | 0 | 0 | stock flow, routed | met |
 | stretch: efficiency | at least 20 % | 24.2 % (tt) | extracted core | met |
 | stretch: store voltage | at least 8.0 V | 9.20 V (tt) | extracted core | met |
 
@@ -133,19 +135,81 @@ the wrong tap) and one planted layout fault (a dropped via on a phase line) are
 caught by the sign-off runs. The crossings of the specification's ranges and
 the longer runs are recorded in `doc/design_review.rst`.
 
-## 3. Use
+## 3. Control logic
+
+cedstore_ctrl sets run from the detector, the test pin and the store limit,
+and frames each burst on the clock. The logic is SystemVerilog
+(`rtl/cedstore_ctrl.sv`), goes through the stock OpenROAD flow on sky130hd,
+and the transistor runs simulate the flow's own netlist of kit standard cells
+on the rail (`spice/cedstore_ctrl.spice`, written by
+`scripts/gen_ctrl_spice.py`). The test pin's native pull-down is placed in the
+top cell.
+
+The block has the following ports.
+
+| Port | Direction | Function |
+|---|---|---|
+| rail | supply | harvester rail, 1.40-1.85 V |
+| clk | input | oscillator output, low while run is low |
+| rail_hi | input | detector output, asynchronous to clk |
+| full | input | store limit, asynchronous to clk |
+| test_en | input | test pin, asynchronous to clk |
+| run | output | pump enable to the oscillator and the drivers |
+| vss | supply | ground |
+
+A request is `!full & (rail_hi | test_en)`, and run rises with it at once.
+Two registers, one on each clock edge, are set by the request and cleared by
+their own edge, so a released request holds run until the clock edge that
+ends the phase in progress, and no new phase starts. full clears both
+registers and stops run at once in every mode. At power-up the clock runs
+while run is unknown, and its first edge clears the registers.
+
+The table below gives the logic's figures. ctrl_tb runs the logic inside the
+real-number model and beside an oscillator stand-in, through bursts under
+the detector, test_en past it, full in both modes, a rail that collapses
+under a burst, random traffic and power-up. ctrl_reset powers up eight copies
+in every input state, on the RTL and on the flow's netlist with the kit's
+cell models, and counts unknown run samples after the first clock edge. The
+flow figures come from the routed design timed with one library at a time.
+
+| Figure | Limit | Value | Command |
+|---|---|---|---|
+| ctrl_tb failures | 0 | 0 of 18.0 million checks | `signoff sim signoff/cedstore.toml ctrl_tb` |
+| ctrl_reset unknowns | 0 | 0 (RTL and gate level) | `signoff sim signoff/cedstore.toml ctrl_reset` |
+| setup slack, slow (ss, -40 C, 1.28 V) | at least 0 ns | 96.7 ns | `make flow` |
+| hold slack, slow | at least 0 ns | 5.48 ns | `make flow` |
+| setup slack, fast (ff, -40 C, 1.95 V) | at least 0 ns | 99.4 ns | `make flow` |
+| hold slack, fast | at least 0 ns | 0.47 ns | `make flow` |
+| routing DRC and antenna violations | 0 | 0 | `make flow` |
+| rail current of the logic alone, tt, clock parked | at most 0.1 nA | 98.1 pA | `signoff sim signoff/cedstore.toml ctrl_leak --corner tt` (schematic) |
+
+The clock is constrained at 40 kHz, the top of the oscillator's range, on
+both edges, and run must follow each edge within 0.5 us, inside the drivers'
+break-before-make gap. rail_hi, full and test_en are asynchronous. Their
+paths to the registers are not timed, because a set released at a clock edge
+may resolve either way and both are correct, and their path to run is held
+to 100 ns. The slow library lies below the rail and the temperature range on
+both edges, and the fast one above them (`flow/config.mk`). The planted logic
+fault (`tests/faults/test_en_past_full.patch`, test_en driving run past
+full) fails ctrl_tb.
+
+## 4. Use
 
 The project needs these tools: the `signoff` command of this machine, which
 is the project's sign-off, ngspice, Magic and KLayout for the core's layout,
-Python 3, GNU make and patch, and the sky130A kit under `PDK_ROOT`.
+Icarus Verilog, Yosys and OpenROAD with the stock flow under `FLOW_HOME` for
+the logic, Python 3, GNU make and patch, and the sky130A kit under
+`PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
 | `make` | regenerates the pump netlist and the testbench includes from their scripts |
 | `make layout` | draws cedstore_core into `build/layout/cedstore_core.gds` and checks its MIMs |
+| `make flow` | runs the control logic through the stock OpenROAD flow into `build/flow/` and prints its slack and violations |
+| `make ctrl-spice` | copies the flow's transistor netlist of the logic into `spice/cedstore_ctrl.spice` |
 | `make sim` | runs the whole circuit at the typical corner and prints the store voltage and the efficiency |
 | `make crossings` | runs each block's shortest testbench at the crossings of the specification's ranges, outside CI |
-| `make test` | runs what CI runs: the unit tests, then `signoff run` on `signoff/core.toml` and `signoff/cedstore.toml` |
+| `make test` | runs what CI runs: the unit tests and the flow, then `signoff run` on `signoff/core.toml` and `signoff/cedstore.toml` |
 
 `signoff run` ends with one line, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every check that failed stands in `signoff/pending`,
@@ -162,7 +226,7 @@ that they hold each half under 5.0 V with 1 TOhm across the other half.
 test_en may be left open, and a pull-down inside the IP then holds it low.
 A step-down regulator will serve the tag from the store.
 
-## 4. Documents
+## 5. Documents
 
 | Document | Contents |
 |---|---|
