@@ -811,6 +811,41 @@ block given its own supply or probe. Those earlier runs are not kept.
    raised the overhead testbench at tt from 23.8 nA to 25.5 nA, which is its
    switching at about 20 kHz.
 
+6.8 Burst end on the clock (closes 6.3 at 100 ns, open at 500 ns)
+   With clk at its ports the logic holds a released request to the clock
+   edge that ends the phase in progress. The startup testbench at tt was run
+   on the flow's netlist in three ways, each with rail_hi, clk and both
+   registers added to its saved vectors. At a 100 ns step, over the first
+   6 ms, each of the three bursts ended at the first clock edge after rail_hi
+   was released (7.1, 12.0 and 10.1 us after the release), 18.1-22.3 us after
+   its last phase rose, and the phase in progress fell with run. No edge
+   followed. At the testbench's own 500 ns step and at 250 ns, most bursts
+   ended the same way (15.4-25.5 us after the last phase rose at 500 ns), but
+   some runs showed both registers set at once with no request: in one time
+   step of 0.27 us as clk parked low, or of 8 ns with the clock parked and
+   SET_B high at both ends of the step, after which run started a phase on a
+   rail below VL (250 ns, 4.36 ms, 27.6 us of p1). The gear method at 500 ns
+   did the same at 5.11 ms. The registers' outputs then alternated by about
+   0.1 V from one time point to the next. None of this appeared at 100 ns in
+   the same interval, so it is taken as the coarse step flipping the kit's
+   flip-flops, as 2.7 did to the drivers' latch. It is open until the whole
+   startup run is shown at 100 ns (pending list, ctrl_coarse_step).
+
+   ==========  ========  ======  ========  ========  =========
+   Corner      Step      Bursts  Enable    Least     Rail
+                                           rise      minimum
+   ==========  ========  ======  ========  ========  =========
+   tt          500 ns    10      3.440 ms  119.1 mV  1.376 V
+   tt          250 ns    12      3.441 ms  26.2 mV   1.385 V
+   ss_cold     500 ns    11      3.496 ms  104.7 mV  1.382 V
+   ==========  ========  ======  ========  ========  =========
+
+   These are ``signoff sim signoff/cedstore.toml startup --corner C`` (with
+   ``--at max_step=250n`` for the half step), extracted core, logic and other
+   blocks on the schematic. The 26.2 mV at 250 ns is the extra p1 phase at
+   4.36 ms. The rail now falls further than with the combinational logic
+   (1.408 V at tt before), because a released burst finishes its phase.
+
 7. Layout of the core
 =====================
 
