@@ -838,13 +838,18 @@ block given its own supply or probe. Those earlier runs are not kept.
    tt          500 ns    10      3.440 ms  119.1 mV  1.376 V
    tt          250 ns    12      3.441 ms  26.2 mV   1.385 V
    ss_cold     500 ns    11      3.496 ms  104.7 mV  1.382 V
+   ff_hot      500 ns    8       4.138 ms  145.1 mV  1.405 V
    ==========  ========  ======  ========  ========  =========
 
    These are ``signoff sim signoff/cedstore.toml startup --corner C`` (with
    ``--at max_step=250n`` for the half step), extracted core, logic and other
    blocks on the schematic. The 26.2 mV at 250 ns is the extra p1 phase at
-   4.36 ms. The rail now falls further than with the combinational logic
-   (1.408 V at tt before), because a released burst finishes its phase.
+   4.36 ms. At ff_hot seven of the eight bursts ended 23.0-28.1 us after
+   their last phase rose, and one at 11.31 ms ran a single p1 phase that
+   ended with the rail at 1.695 V, below VH, which looks like the same
+   flip. Every run read phases_alternate = 1. The rail now falls further
+   than with the combinational logic (1.408 V at tt before), because a
+   released burst finishes its phase.
 
 7. Layout of the core
 =====================
