@@ -40,7 +40,6 @@ module ctrl_check #(
   int   checks   = 0;
   bit   powered  = 0;
   real  last_edge = -1.0e9;
-  real  last_rise = -1.0e9;
   real  last_full = -1.0e9;
   real  released_at = -1.0e9;
   int   bursts = 0;
@@ -53,7 +52,6 @@ module ctrl_check #(
 
   always @(clk) begin
     last_edge = $realtime;
-    if (clk === 1'b1) last_rise = $realtime;
     if ($realtime > 0.0) powered = 1;
   end
 

@@ -151,7 +151,7 @@ module ctrl_tb;
     if (run !== 1'b0) fail("run not low after power-up");
     quiet(4.0 * HALF_NS, "power-up");
 
-    // bursts under the detector, released in p2, in p1 and at once
+    // bursts under the detector, released early, midway and late in p2 and in p1
     for (int pass = 0; pass < 4; pass++) begin
       real offset;
       offset = (pass == 0) ? 3.0 : (pass == 1) ? 503.0 : (pass == 2) ? 6003.0 : 12403.0;

@@ -42,8 +42,15 @@ done
 # Netlist for the transistor runs
 # ----------------------------------------------------------------------------
 
-cp $results/6_final.v $work/cedstore_ctrl.v
-python3 scripts/gen_ctrl_spice.py $work/cedstore_ctrl.v $work/cedstore_ctrl.spice
+# Files are replaced only when they change, because the logic testbenches
+# may be reading them while sign-off runs this script.
+cmp -s $results/6_final.v $work/cedstore_ctrl.v || cp $results/6_final.v $work/cedstore_ctrl.v
+python3 scripts/gen_ctrl_spice.py $work/cedstore_ctrl.v $work/cedstore_ctrl.spice.new
+if cmp -s $work/cedstore_ctrl.spice.new $work/cedstore_ctrl.spice; then
+  rm $work/cedstore_ctrl.spice.new
+else
+  mv $work/cedstore_ctrl.spice.new $work/cedstore_ctrl.spice
+fi
 
 # ----------------------------------------------------------------------------
 # Slack, one library at a time, and violations
