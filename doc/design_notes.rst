@@ -815,7 +815,7 @@ block given its own supply or probe. Those earlier runs are not kept.
    raised the overhead testbench at tt from 23.8 nA to 25.5 nA, which is its
    switching at about 20 kHz.
 
-6.8 Burst end on the clock (closes 6.3 at 100 ns, open at 500 ns)
+6.8 Burst end on the clock (closes 6.3; coarse step open)
    With clk at its ports the logic holds a released request to the clock
    edge that ends the phase in progress. The startup testbench at tt was run
    on the flow's netlist in three ways, each with rail_hi, clk and both
@@ -832,8 +832,11 @@ block given its own supply or probe. Those earlier runs are not kept.
    did the same at 5.11 ms. The registers' outputs then alternated by about
    0.1 V from one time point to the next. None of this appeared at 100 ns in
    the same interval, so it is taken as the coarse step flipping the kit's
-   flip-flops, as 2.7 did to the drivers' latch. It is open until the whole
-   startup run is shown at 100 ns (pending list, ctrl_coarse_step).
+   flip-flops, as 2.7 did to the drivers' latch. The whole 12 ms run at
+   100 ns then ended all 11 bursts 15.5-22.5 us after their last phase rose,
+   with the phase falling with run, no edge after it and no burst without a
+   request. The testbench still runs at 500 ns, where the flip persists
+   (pending list, ctrl_coarse_step).
 
    ==========  ========  ======  ========  ========  =========
    Corner      Step      Bursts  Enable    Least     Rail
@@ -841,6 +844,7 @@ block given its own supply or probe. Those earlier runs are not kept.
    ==========  ========  ======  ========  ========  =========
    tt          500 ns    10      3.440 ms  119.1 mV  1.376 V
    tt          250 ns    12      3.441 ms  26.2 mV   1.385 V
+   tt          100 ns    11      3.441 ms  113.2 mV  1.425 V
    ss_cold     500 ns    11      3.496 ms  104.7 mV  1.382 V
    ff_hot      500 ns    8       4.138 ms  145.1 mV  1.405 V
    ==========  ========  ======  ========  ========  =========
