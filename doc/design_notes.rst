@@ -779,6 +779,86 @@ block given its own supply or probe. Those earlier runs are not kept.
    needs a phase-end signal (clk or one from the drivers) at the control
    logic, whose ports do not carry one yet.
 
+6.4 Burst registers left set by the store limit
+   The first clocked logic held a released request in two registers, each
+   set by the request and cleared by the clock edge of its own sense. full
+   stopped run but left both registers as they were, and with the clock
+   parked low neither was cleared. When full fell with no request, run rose
+   and the pump ran one phase from a rail that the detector had let go. The
+   logic testbench found it as 3,450 failures, all in the case of a request
+   that leaves while full is high. full now clears both registers
+   (sky130_fd_sc_hd__dfbbp_1 and dfbbn_1, set by the request and cleared by
+   full), and ctrl_tb reads 0 failures.
+
+6.5 Two asynchronous loads in the flow's front end
+   The SystemVerilog front end built into Yosys (read_slang) stops on a
+   register with both an asynchronous set and clear ("multiple asynchronous
+   loads unsupported"). The flow reads the RTL with the Yosys Verilog front
+   end instead, which maps both registers onto the kit's set-and-clear
+   flip-flops.
+
+6.6 Power grid on a small die
+   With a 30 um core the stock grid stopped with PDN-0185, because a strap
+   pair of metal5 at its 13.6 um offset does not fit. The core is now 40 um
+   square.
+
+6.7 Logic leakage at the budget
+   The first flow netlist buffered every port, built the clock tree of
+   clkbuf_8 cells and added a delay cell on full to repair a hold margin.
+   The logic is now mapped for area, with no port buffers, clkbuf_1 in the
+   clock tree and no dummy clock loads. On the schematic the logic alone
+   (testbench ctrl_leak, tt, clock parked, every input low) draws 98.1 pA
+   against the 0.1 nA of the overhead budget. The first flow netlist read
+   98.5 pA, of which the two flip-flops drew 65 pA, the four clock buffers
+   14.5 pA and the resized a211oi_2 10 pA. The flip-flops set the floor, so
+   the margin is small and the row ctrl_leakage holds it. The clocked logic
+   raised the overhead testbench at tt from 23.8 nA to 25.5 nA, which is its
+   switching at about 20 kHz.
+
+6.8 Burst end on the clock (closes 6.3; coarse step open)
+   With clk at its ports the logic holds a released request to the clock
+   edge that ends the phase in progress. The startup testbench at tt was run
+   on the flow's netlist in three ways, each with rail_hi, clk and both
+   registers added to its saved vectors. At a 100 ns step, over the first
+   6 ms, each of the three bursts ended at the first clock edge after rail_hi
+   was released (7.1, 12.0 and 10.1 us after the release), 18.1-22.3 us after
+   its last phase rose, and the phase in progress fell with run. No edge
+   followed. At the testbench's own 500 ns step and at 250 ns, most bursts
+   ended the same way (15.4-25.5 us after the last phase rose at 500 ns), but
+   some runs showed both registers set at once with no request: in one time
+   step of 0.27 us as clk parked low, or of 8 ns with the clock parked and
+   SET_B high at both ends of the step, after which run started a phase on a
+   rail below VL (250 ns, 4.36 ms, 27.6 us of p1). The gear method at 500 ns
+   did the same at 5.11 ms. The registers' outputs then alternated by about
+   0.1 V from one time point to the next. None of this appeared at 100 ns in
+   the same interval, so it is taken as the coarse step flipping the kit's
+   flip-flops, as 2.7 did to the drivers' latch. The whole 12 ms run at
+   100 ns then ended all 11 bursts 15.5-22.5 us after their last phase rose,
+   with the phase falling with run, no edge after it and no burst without a
+   request. The testbench still runs at 500 ns, where the flip persists
+   (pending list, ctrl_coarse_step).
+
+   ==========  ========  ======  ========  ========  =========
+   Corner      Step      Bursts  Enable    Least     Rail
+                                           rise      minimum
+   ==========  ========  ======  ========  ========  =========
+   tt          500 ns    10      3.440 ms  119.1 mV  1.376 V
+   tt          250 ns    12      3.441 ms  26.2 mV   1.385 V
+   tt          100 ns    11      3.441 ms  113.2 mV  1.425 V
+   ss_cold     500 ns    11      3.496 ms  104.7 mV  1.382 V
+   ff_hot      500 ns    8       4.138 ms  145.1 mV  1.405 V
+   ==========  ========  ======  ========  ========  =========
+
+   These are ``signoff sim signoff/cedstore.toml startup --corner C`` (with
+   ``--at max_step=250n`` for the half step), extracted core, logic and other
+   blocks on the schematic. The 26.2 mV at 250 ns is the extra p1 phase at
+   4.36 ms. At ff_hot seven of the eight bursts ended 23.0-28.1 us after
+   their last phase rose, and one at 11.31 ms ran a single p1 phase that
+   ended with the rail at 1.695 V, below VH, which looks like the same
+   flip. Every run read phases_alternate = 1. The rail now falls further
+   than with the combinational logic (1.408 V at tt before), because a
+   released burst finishes its phase.
+
 7. Layout of the core
 =====================
 
