@@ -859,6 +859,23 @@ block given its own supply or probe. Those earlier runs are not kept.
    than with the combinational logic (1.408 V at tt before), because a
    released burst finishes its phase.
 
+6.9 Logic leakage in the parked state after a burst
+   A burst released while clk is high ends on the falling edge, which clears
+   held_fall and leaves held_rise set, and the clock then parks. ctrl_leak
+   had measured only the state with both registers clear (98.0 pA at tt),
+   while the state after such a burst drew 100.5 pA against the 0.1 nA
+   budget. The testbench now parks the logic in both states at a 10 ns step
+   and prints the larger. The registers sampled a constant 0 at their clock
+   edges, from two conb_1 tie cells. They now sample the request, which is
+   low whenever the clock edge is not overridden by the set, so the
+   behaviour is the same and the tie cells are gone. The logic then reads
+   98.3 pA clear and 98.4 pA with held_rise set (``signoff sim
+   signoff/cedstore.toml ctrl_leak --corner tt``, schematic). A request
+   released within the registers' recovery window of a clock edge may
+   resolve as still set, so at most one more phase can follow a release
+   that meets an edge. Two phases of 33 pC on the 440 pF rail from a VL of
+   1.45 V still leave it near 1.29 V, above the 1.2 V floor.
+
 7. Layout of the core
 =====================
 

@@ -389,3 +389,62 @@ The table gives the main figures and every miss.
 The misses that are not already pending rows of the sign-off (vl_fast,
 limit_history, first_trip) stand in the pending list as crossing rows. The
 overhead limit is stated at tt, so the hot figures are recorded, not judged.
+
+6. Findings on the clocked control logic
+========================================
+
+The control logic gained clk at its ports, so that a released request holds
+run to the clock edge that ends the phase in progress, and its netlist now
+comes from the stock flow. The change was reviewed by the method of section
+1, from the requirements, the plan and the changed logic, its constraints
+and its testbenches. The reviewer worked the release in each phase and near
+each edge, full in a burst and in test mode, glitches on the asynchronous
+pins, power-up in each register state, the rail after a completed phase,
+the leakage of every cell the flow adds, the timing at the slow and fast
+libraries and the strength of the testbenches, and found them sound except
+for the cases below. Section numbers in the fix column are those of the
+design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The two registers have no power-on clear. With both powered up set,
+       full low and no request, run is high until the clock's first rising
+       edge (Icarus, registers forced set, run high from 0 to 3 us), and the
+       drivers put one p1 phase on a ramping rail, at most 33 pC or 75 mV on
+       440 pF.
+     - low
+     - none in the logic, because any static register can power up set; a
+       power-on clear needs a rail-referenced detector at the ports
+       (pending list, ctrl_power_on_clear)
+     - startup at every corner, with the registers as the simulator finds
+       them
+   * - L2
+     - The reset test judges the outputs from 3.1 us, after the clock
+       stand-in's first edge. Sampled from 0 it reads 301 unknown samples,
+       all from 0 to 3 us with every input low.
+     - medium
+     - the window is stated in the testbench and in the pending list
+       (ctrl_power_on_clear); it closes with L1
+     - ctrl_reset
+   * - L3
+     - The leakage testbench parked the logic with both registers clear. A
+       burst released in p2 parks with held_rise set, which drew 100.5 pA
+       against the 0.1 nA budget at tt.
+     - low
+     - both parked states measured, and the tie cells removed (6.9):
+       98.4 pA
+     - ctrl_leak, row ctrl_leakage
+   * - L4
+     - A request released within the registers' recovery window of a clock
+       edge may resolve as still set, so one more phase can follow it.
+     - low
+     - accepted; two phases from VL still leave the rail near 1.29 V (6.9)
+     - startup, row rail_floor

@@ -30,12 +30,12 @@ module cedstore_ctrl (
   always_ff @(posedge clk or posedge request or posedge full)
     if      (full)    held_rise <= 1'b0;
     else if (request) held_rise <= 1'b1;
-    else              held_rise <= 1'b0;
+    else              held_rise <= request;
 
   always_ff @(negedge clk or posedge request or posedge full)
     if      (full)    held_fall <= 1'b0;
     else if (request) held_fall <= 1'b1;
-    else              held_fall <= 1'b0;
+    else              held_fall <= request;
 
   // full stops the pump at once, so the store never gains a part phase past
   // the limit

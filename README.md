@@ -94,7 +94,7 @@ the _mc rows.
 | leakage back through the stopped pump | at most 1 nA | 0.013 nA (ff_hot) | extracted core | met |
 | model against transistors | at most 150 mV | 41.8 mV (tt; ss_cold 36.4 mV, ff_hot 5.9 mV) | model and extracted core | met |
 | control logic testbench, reset test | 0 failures, 0 unknowns | 0, 0 | model, RTL and gate level in Icarus | met |
-| control logic slack, slow and fast, 5 % derate | at least 0 ns | setup 96.7 ns, hold 0.47 ns (fast) | stock flow, routed | met |
+| control logic slack, slow and fast, 5 % derate | at least 0 ns | setup 96.5 ns, hold 0.47 ns (fast) | stock flow, routed | met |
 | control logic routing and antenna violations | 0 | 0 | stock flow, routed | met |
 | stretch: efficiency | at least 20 % | 24.2 % (tt) | extracted core | met |
 | stretch: store voltage | at least 8.0 V | 9.20 V (tt) | extracted core | met |
@@ -271,12 +271,12 @@ flow figures come from the routed design timed with one library at a time.
 |---|---|---|---|
 | ctrl_tb failures | 0 | 0 of 18.0 million checks | `signoff sim signoff/cedstore.toml ctrl_tb` |
 | ctrl_reset unknowns | 0 | 0 (RTL and gate level) | `signoff sim signoff/cedstore.toml ctrl_reset` |
-| setup slack, slow (ss, -40 C, 1.28 V) | at least 0 ns | 96.7 ns | `make flow` |
-| hold slack, slow | at least 0 ns | 5.48 ns | `make flow` |
+| setup slack, slow (ss, -40 C, 1.28 V) | at least 0 ns | 96.5 ns | `make flow` |
+| hold slack, slow | at least 0 ns | 5.39 ns | `make flow` |
 | setup slack, fast (ff, -40 C, 1.95 V) | at least 0 ns | 99.4 ns | `make flow` |
 | hold slack, fast | at least 0 ns | 0.47 ns | `make flow` |
 | routing DRC and antenna violations | 0 | 0 | `make flow` |
-| rail current of the logic alone, tt, clock parked | at most 0.1 nA | 98.1 pA | `signoff sim signoff/cedstore.toml ctrl_leak --corner tt` (schematic) |
+| rail current of the logic alone, tt, clock parked, worse of its two parked states | at most 0.1 nA | 98.4 pA | `signoff sim signoff/cedstore.toml ctrl_leak --corner tt` (schematic) |
 
 The clock is constrained at 40 kHz, the top of the oscillator's range, on
 both edges, and run must follow each edge within 0.5 us, inside the drivers'
