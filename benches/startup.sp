@@ -39,9 +39,10 @@ vmid     mid     0       {vdd/2}
 
 .ic v(rail)=0 v(store)=0 v(smid)=0
 
-* Largest time step. The burst figures agree with a run at half this step
-* (design notes, start-up time step).
-.param max_step = 500n
+* Largest time step. At 500 ns and 250 ns a step could set both registers
+* of the control logic with no request, which 100 ns did not do at any
+* corner (design notes, burst end on the clock).
+.param max_step = 100n
 .csparam max_step = {max_step}
 
 * the limit and detector dividers carry picoamps, far below the default gmin

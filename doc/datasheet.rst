@@ -68,7 +68,10 @@ The control law is ``run = !full & (rail_hi | test_en)``. While run is
 high, the oscillator runs near 20 kHz and the drivers switch the flying
 capacitors in two non-overlapping phases. Every burst starts with p1, the
 phase that lifts the last flying capacitor, so the store rises in every
-burst however short. When run falls, clk parks low and both phases fall.
+burst however short. A released detector does not cut the phase in
+progress. The control logic holds run until the clock edge that ends that
+phase, and no new phase starts after it. full, in contrast, stops run at
+once. When run falls, clk parks low and both phases fall.
 
 In normal operation the harvester charges the rail until it passes VH. The
 detector then asserts rail_hi, and each phase edge draws charge from the
@@ -106,8 +109,10 @@ cedstore_det    rail detector, 21-element stacked-MOS divider, tap 6 while
                 low (VH) and tap 7 while high (VL)
 cedstore_lim    store limit, 37-element stacked-MOS divider at tap 2 with a
                 MIM divider of the same ratio beside it
-cedstore_ctrl   two NOR gates of the kit's standard cells and the test pin's
-                pull-down
+cedstore_ctrl   control law and burst framing on clk, two set-and-clear
+                flip-flops, five gates and three clock buffers of
+                sky130_fd_sc_hd, placed and routed by the stock OpenROAD
+                flow; the test pin's pull-down is in the top cell
 ==============  ============================================================
 
 3. Pins
@@ -448,8 +453,9 @@ within 0.25 points. From 0.5 us to 0.25 us the rail charge of the
 measuring window moves by 1.6 % at 3 V, 2.8 % at 8 V and 10 % at 9 V, and
 why it moves most at the highest store has not been traced. The 8 V and
 9 V points of 8.2 should be read
-from the 0.125 us runs. The steady testbench's step has not been checked
-(pending list, step_check), so the points of 8.1 rest on its own 1 us step.
+from the 0.125 us runs. The points of 8.1 rest on the steady testbench's
+own 1 us step, which at tt agreed with 0.5 us within 1 mV (design notes,
+5.15).
 
 9. Using the store
 ==================

@@ -876,6 +876,29 @@ block given its own supply or probe. Those earlier runs are not kept.
    that meets an edge. Two phases of 33 pC on the 440 pF rail from a VL of
    1.45 V still leave it near 1.29 V, above the 1.2 V floor.
 
+6.10 Start-up testbench at 100 ns
+   After the tie cells went (6.9), ``signoff sim signoff/cedstore.toml
+   startup`` at its 500 ns step again showed a burst of one p1 edge 20 us
+   after the first burst ended at tt (least rise 12.0 mV) and a burst of
+   four p1 and two p2 edges at ss_cold (phases_alternate 0), while ff_hot
+   alternated. The same testbench with ``--at max_step=100n`` read the
+   figures below (extracted core), with every burst led by p1, no burst
+   without a request and no burst with more p2 than p1 edges. The
+   testbench now runs at 100 ns, about 23 minutes of CPU a corner. At
+   ff_hot run rose and fell once within one time step at the end of the
+   third burst, with no phase edge, and the post script counts it as a
+   burst of no rise (pending list, run_pulse_ff_hot). The 100 ns figures
+   have not been compared with 50 ns (pending list, startup_half_step).
+
+   =======  ========  ======  ========  =========  =========
+   Corner   Enable    Bursts  Least     Rail       Phases
+                              rise      minimum    alternate
+   =======  ========  ======  ========  =========  =========
+   tt       3.441 ms  11      115.0 mV  1.424 V    1
+   ss_cold  3.497 ms  9       109.9 mV  1.367 V    1
+   ff_hot   4.138 ms  8       147.5 mV  1.409 V    1
+   =======  ========  ======  ========  =========  =========
+
 7. Layout of the core
 =====================
 
