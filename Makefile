@@ -146,7 +146,7 @@ startup-run: all layout
 # The plots need matplotlib and numpy.
 plots:
 	$(PYTHON) scripts/datasheet_plots.py startup $(STARTUP_RUN) doc/plot_startup.png \
-		--source "startup testbench at tt, extracted core, 500 ns step (make startup-run)"
+		--source "startup testbench at tt, extracted core, 100 ns step (make startup-run)"
 	$(PYTHON) scripts/datasheet_plots.py efficiency doc/sweeps/eff_store.csv doc/sweeps/eff_load.csv \
 		doc/plot_efficiency.png --step doc/sweeps/eff_step_ends.csv --step doc/sweeps/eff_step.csv
 	$(PYTHON) scripts/datasheet_plots.py thresholds $(SIGNOFF_RUN)/cedstore/spec/values.csv \

@@ -300,17 +300,16 @@ recorded run, named in its caption.
    Store, rail and run against time from an empty store and rail, with
    test_en low, on the harvester model and a 100 pF store. Startup
    testbench at tt (``signoff sim -j 2 --samples 0 signoff/cedstore.toml
-   startup --corner tt``, ``make startup-run``), extracted core, 500 ns
+   startup --corner tt``, ``make startup-run``), extracted core, 100 ns
    largest step.
 
 The rail reaches VH 3.44 ms after the start, and the pump then runs in 11
-bursts within the 12 ms of the run. Each burst lasts 73-107 us, about two
-clock periods, and starts with p1. The first lifts the store by 243 mV and
-the later ones by 71-124 mV, and between bursts the 4 nA load lowers it by
-21-28 mV. A burst leaves the rail at 1.449-1.498 V, up to 44 mV below VL
-(1.493 V at tt), because the phase edge that takes the rail through VL
-steps it further before the detector releases. The same testbench at half
-its step is compared in section 8.4.
+bursts within the 12 ms of the run. Each burst lasts 89-119 us, about two
+clock periods, and starts with p1. It ends at the clock edge that follows
+the detector's release, so the phase in progress finishes and no new phase
+starts. The first burst lifts the store by 258 mV and the later ones by
+72-122 mV, and the rail never falls below 1.424 V. The step of this
+testbench is discussed in section 8.4.
 
 7.2 Store charged from empty (model)
 ------------------------------------
@@ -416,22 +415,11 @@ current at 7 V gets no figure, since the pump cannot hold the store there.
 8.4 Smaller steps
 -----------------
 
-The startup testbench was run again at tt with its largest step halved
-(``signoff sim -j 1 --samples 0 signoff/cedstore.toml startup --corner tt
---at max_step=250n``, extracted core) to check the curve of 7.1. The table
-gives the figures that both runs printed.
-
-=========  ========  ======  ==========  ============  =========
-Largest    First     Bursts  Least rise  Rail minimum  Phases
-step       enable                                      alternate
-=========  ========  ======  ==========  ============  =========
-500 ns     3.440 ms  11      107.6 mV    1.449 V       1
-250 ns     3.440 ms  11      115.9 mV    1.454 V       1
-=========  ========  ======  ==========  ============  =========
-
-The enable time and the burst count agree, the least rise in the first
-three bursts within 8 % and the rail minimum within 5 mV. Every burst of
-both runs starts with p1.
+The startup testbench runs at a 100 ns step. At 500 ns and 250 ns a time
+step could set both registers of the control logic with no request, which
+started a phase from a rail below VL, and 100 ns did not do so at any
+corner (design notes, 6.8 and 6.10). Its figures at 100 ns have not been
+compared with a run at 50 ns (pending list, startup_half_step).
 
 The efficiency testbench takes its largest step as the deck parameter
 max_step, added for this check with its default at the 0.5 us that the

@@ -491,7 +491,7 @@ rrail  supply rail 10k
 vvref  vrefsrc 0 0.5
 rvref  vrefsrc vref 1meg
 xdet   rail vref rail_hi 0 cedstore_det
-xload  rail_hi 0 0 0 rail rail runlogic sky130_fd_sc_hd__nor2_1
+xload  rail 0 rail_hi 0 0 runlogic 0 cedstore_ctrl
 
 .option gmin=1e-15
 
@@ -524,7 +524,7 @@ rvref  vrefsrc vref 1meg
 vstore storesrc 0 pwl(0 8.95 1m 8.95 381m 9.95 386m 9.95 766m 8.95)
 rstore storesrc store 100k
 xlim   rail store vref full 0 cedstore_lim
-xload  full 0 0 0 rail rail runlogic sky130_fd_sc_hd__nor2_1
+xload  rail 0 0 full 0 runlogic 0 cedstore_ctrl
 
 * the stack carries picoamps, as in the limit's own testbench
 .option gmin=1e-18
