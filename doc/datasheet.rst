@@ -314,13 +314,30 @@ testbench is discussed in section 8.4.
 7.2 Store charged from empty (model)
 ------------------------------------
 
-This curve is to come from the model testbench
-(``signoff sim signoff/cedstore.toml model --corner tt``), in which the
-real-number model charges a 1 nF store from empty in bursts and writes its
-trace to ``model_charge.csv`` in its run folder. ``make plot-model`` then
-draws ``doc/plot_model_charge.png``. The model is not built yet, so this
-curve, the usable energy above 1.8 V (row usable_energy) and the model's
-agreement with the extracted transistors (row model) are not recorded.
+.. figure:: plot_model_charge.png
+
+   Store and rail against time as the real-number model charges a 1 nF
+   store from empty on the 300 nA harvester, with test_en low and no load.
+   Model testbench at tt (``signoff sim -j 2 --samples 0 --at vdd=1.6
+   signoff/cedstore.toml model --corner tt``, ``make plot-model``), with
+   the model's parameters characterised in the same run from the blocks at
+   tt, the core extracted.
+
+The model reaches VLIM (9.247 V) after 0.752 s, and the store then holds
+41.1 nJ above a 1.8 V load floor (row usable_energy). Both agree within
+0.03 % at half the model's 1 us step. The rail runs in bursts between VH
+and VL while the pump is strong. Above about 8.9 V the pump's open-circuit
+voltage at the rail comes near the store, and the rail then rests just
+above VL with the pump running until the limit trips.
+
+In the same run the model's steady store at a 1.6 V rail and 4 nA was
+9.244 V against 9.201 V from the extracted transistors, 43.5 mV apart
+(row model, at most 150 mV). The model's parameters at tt were VH 1.770 V,
+VL 1.494 V, VLIM 9.247 V, a 20.5 kHz clock, 10.6 nA idle and 14.5 nA
+clocked overhead, a pump of 10.76 V open-circuit behind 75.1 MOhm at a
+1.6 V rail rising 14.3 V per volt of rail, and 150 nA plus 13.3 times the
+output current from the rail while running. The comparison of the pump
+alone on a floating store is open (pending list, model_pump_float).
 
 7.3 Efficiency
 --------------

@@ -1025,3 +1025,12 @@ block given its own supply or probe. Those earlier runs are not kept.
    carry only the load, so the ladder settles far more slowly than three of
    its small-signal constants. pump_error_mv is printed only for a settled
    run, and none has settled yet.
+
+8.7 Detector load lost with the flow's netlist
+   The model testbench's detector and limit decks loaded the comparator
+   outputs with the nor2_1 gate of the hand-made logic. Once the flow's
+   netlist replaced it, no nor2_1 was among the cells that signoff hands a
+   command testbench, and ngspice stopped on an unknown subcircuit at every
+   corner of the whole sign-off run of cf3689f, so model, model_vh and
+   model_vl gave no value there. The decks now load each output with
+   cedstore_ctrl itself, its real next stage.

@@ -60,11 +60,12 @@ The top cell has the following ports.
 
 ## 2. Results
 
-The figures below come from sign-off runs of `make test` (`signoff run
-signoff/cedstore.toml`, with `signoff run signoff/core.toml` for the core's
-DRC, LVS and leakage). The efficiency rows come from the run with the
-efficiency testbench at its present 0.5 us step, and the other rows from the
-run just before that change, in which every other testbench was the same. The core is the
+The figures below come from the whole `.ci/run` of revision cf3689f in a
+fresh clone with an empty HOME (`signoff run signoff/cedstore.toml`, with
+`signoff run signoff/core.toml` for the core's DRC, LVS and leakage). In that
+run the model testbenches stopped on a load cell that the flow's netlist no
+longer holds. Revision bad910b repairs them, and the model rows below come
+from `signoff sim` runs of that revision, as section 3 says. The core is the
 extracted layout wherever a testbench holds it (steady, eff, ratings,
 startup, leak). The detector, limit, comparator, bias, oscillator and logic
 are always schematics with estimated wire loads. The drivers alone (drv,
@@ -76,8 +77,8 @@ the _mc rows.
 |---|---|---|---|---|
 | store_v_tt, store at 1.6 V and 4 nA | at least 7.0 V | 9.20 V (tt) | extracted core | met |
 | store_v, every corner | at least 7.0 V | 9.11 V (ss_cold; tt 9.20 V, ff_hot 9.25 V) | extracted core | met |
-| efficiency, 7 V store, 20 nA | at least 12 % | 18.0 % (ff_hot; tt 24.2 %, ss_cold 20.5 %) | extracted core | met |
-| overhead current | at most 40 nA | 23.8 nA (tt) | schematic | met |
+| efficiency, 7 V store, 20 nA | at least 12 % | 19.0 % (ff_hot; tt 22.8 %, ss_cold 20.9 %) | extracted core | met |
+| overhead current | at most 40 nA | 25.0 nA (tt) | schematic | met |
 | VH | 1.70-1.85 V | 1.757-1.770 V | schematic | met |
 | VL | 1.45-1.58 V | 1.493-1.500 V | schematic | met |
 | hysteresis | at least 120 mV | 258 mV (ss_cold) | schematic | met |
@@ -89,14 +90,14 @@ the _mc rows.
 | peak MIM voltage | at most 5.0 V | 4.64 V (ff_hot) | extracted core | met |
 | reference and ring start, 10 us and 10 ms ramps | 1 | 1 | schematic | met |
 | start-up, first enable | at most 10 ms | 4.13 ms (ff_hot) | extracted core | met |
-| start-up, bursts | at least 3 | 7 (ff_hot; tt 11, ss_cold 10) | extracted core | met |
-| start-up, least store rise | at least 1 mV | 89.2 mV (ss_cold) | extracted core | met |
+| start-up, bursts | at least 3 | 8 (ff_hot; tt 11, ss_cold 9) | extracted core | met |
+| start-up, least store rise | at least 1 mV | 109.9 mV (ss_cold) | extracted core | met |
 | leakage back through the stopped pump | at most 1 nA | 0.013 nA (ff_hot) | extracted core | met |
-| model against transistors | at most 150 mV | 41.8 mV (tt; ss_cold 36.4 mV, ff_hot 5.9 mV) | model and extracted core | met |
+| model against transistors | at most 150 mV | 43.5 mV (tt, revision bad910b; ss_cold 36.4 mV, ff_hot 5.9 mV on the logic before the flow's netlist) | model and extracted core | met at tt |
 | control logic testbench, reset test | 0 failures, 0 unknowns | 0, 0 | model, RTL and gate level in Icarus | met |
 | control logic slack, slow and fast, 5 % derate | at least 0 ns | setup 96.5 ns, hold 0.47 ns (fast) | stock flow, routed | met |
 | control logic routing and antenna violations | 0 | 0 | stock flow, routed | met |
-| stretch: efficiency | at least 20 % | 24.2 % (tt) | extracted core | met |
+| stretch: efficiency | at least 20 % | 22.8 % (tt) | extracted core | met |
 | stretch: store voltage | at least 8.0 V | 9.20 V (tt) | extracted core | met |
 | stretch: usable energy, 1 nF from empty | printed | 41.13 nJ (tt; ss_cold 40.72 nJ) | model | printed |
 
@@ -112,7 +113,7 @@ their worst figures in the same run.
 | Project row | Limit | Worst figure (corner) | Source | Status |
 |---|---|---|---|---|
 | first_phase, every driver burst starts on p1 | 1 | 1 | schematic | met |
-| phases_alternate, start-up bursts alternate p1 and p2 | 1 | 0 (ff_hot) | extracted core | pending |
+| phases_alternate, start-up bursts alternate p1 and p2 | 1 | 1 | extracted core | met |
 | osc_start_en_high, ring starts with en high through a 50 us ramp | 1 | 1 | schematic | met |
 | clock_range, oscillator frequency | 12-40 kHz | 14.6-29.7 kHz | schematic | met |
 | overhead_open, test pin open | at most 40 nA | 10.5 nA (tt) | schematic | met |
@@ -122,20 +123,25 @@ their worst figures in the same run.
 | vl_fast, VL on a burst's 10 V/ms fall | 1.45-1.58 V | 1.4498 V (ff_hot) | schematic | pending |
 | det_power_up, detector after a 50 us power-up | 0 | 0 | schematic | met |
 | vlim_rated, VLIM for the drain rating (also 30 samples) | at most 9.5 V | 9.25 V (9.37 V over samples) | schematic | met |
-| peak_node_raised, trip at 9.5 V and a 1.9 V rail | at most 10.5 V | 10.36 V (ss_cold) | extracted core | met |
+| peak_node_raised, trip at 9.5 V and a 1.9 V rail | at most 10.5 V | 10.37 V (ss_cold) | extracted core | met |
 | peak_cap_raised | at most 5.0 V | 4.77 V (ss_cold) | extracted core | met |
 | peak_cap_split, 1 TOhm across either half of a pair | at most 5.0 V | 4.87 V (ss_cold) | pump schematic | met |
 | limit_history, trip against store history | at most 20 mV | 45.2 mV (ss_cold) | schematic | pending |
 | first_trip, first trip after a charge from empty | within 50 mV | 122.9 mV (ss_cold; tt 97.5 mV) | schematic | pending |
-| rail_floor, least rail in start-up | at least 1.2 V | 1.41 V (ff_hot) | extracted core | met |
+| rail_floor, least rail in start-up | at least 1.2 V | 1.37 V (ss_cold) | extracted core | met |
 | model_vh, model's rail level where rail_hi rises | 1.70-1.85 V | 1.759-1.770 V | model, detector schematic | met |
 | model_vl, model's rail level where rail_hi falls | 1.45-1.58 V | 1.492-1.497 V | model, detector schematic | met |
+| ctrl_leakage, logic alone, clock parked, worse parked state | at most 100 pA | 98.4 pA (tt) | schematic | met |
 
 `signoff/pending` lists every row that is not met, with its figure and
 reason, and every part not yet built. Two planted circuit faults (the bias
 reference's start-up pulling only its gate line, and the detector comparing
-the wrong tap) and one planted layout fault (a dropped via on a phase line) are
-caught by the sign-off runs. The crossings of the specification's ranges and
+the wrong tap), one planted layout fault (a dropped via on a phase line) and
+one planted logic fault (test_en driving run past full) are caught by the
+sign-off runs of cf3689f. The detector fault has a second entry, on the
+model's VH (model_vh), which that run could not judge because model_rail
+stopped. On a patched copy of the repaired revision (bad910b) model_rail at
+tt reads model_vh 1.511 V, outside its window, and unpatched 1.759-1.770 V. The crossings of the specification's ranges and
 the longer runs are recorded in `doc/design_review.rst`.
 
 ## 3. Model
@@ -210,11 +216,14 @@ model stores, usable_nj and t_full_s from the model. At tt and ss_cold the
 floating pump started from the generic profile, and at ff_hot from the last
 instant of the held 9 V run. It had not settled after 300 periods at any
 corner (60, 56 and 111 mV over the last 50), so the table gives its last
-value and no pump_error_mv.
+value and no pump_error_mv. Those runs were made on the logic as it stood
+before the flow's netlist. The tt row is from the run of revision bad910b,
+with the flow's netlist, in which the floating pump started from the held
+9 V run. The ss_cold and ff_hot rows have not been rerun on it.
 
 | Corner | Model store | Transistor store | error_mv | Pump alone, model and transistors | pump_error_mv | usable_nj | t_full_s |
 |---|---|---|---|---|---|---|---|
-| tt | 9.244 V (on the limit) | 9.203 V | 41.8 | 10.458 V, 10.609 V and rising | none | 41.13 | 0.752 |
+| tt | 9.244 V (on the limit) | 9.201 V | 43.5 | 10.458 V, 10.572 V and not settled | none | 41.14 | 0.752 |
 | ss_cold | 9.142 V (on the pump) | 9.105 V | 36.4 | 9.142 V, 9.065 V and rising | none | 40.72 | 1.226 |
 | ff_hot | 9.248 V (on the limit) | 9.254 V | 5.9 | 12.454 V, 12.362 V and rising | none | 41.13 | 1.072 |
 
