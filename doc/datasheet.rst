@@ -17,7 +17,8 @@ under a rail detector, which starts the pump when the rail rises through VH
 (1.75 V) and stops it when the rail falls through VL (1.50 V), so the pump
 spends only the charge that the harvester has put on the rail. A store-limit comparator stops
 the pump at VLIM (9.25 V), below the 10.5 V drain rating of the pump devices.
-The oscillator, drivers and both comparators draw about 24 nA from the rail.
+The oscillator, drivers, both comparators and the logic draw about 25 nA
+from the rail.
 
 The IP is hand-written SPICE on the sky130A kit. The drivers, the pump and
 the rail decoupling form one core, which is drawn in Magic from the kit's
@@ -26,14 +27,17 @@ testbench holds it. The store itself belongs to the user (section 9).
 
 The main figures are listed below, at the typical corner (tt, 1.6 V rail,
 27 C) unless the run named says otherwise. "Sign-off" is the sign-off run
-of section 6, which gives every row over the corners.
+of section 6, which gives every row over the corners. The sweeps of
+section 8 were run on the logic as it stood before the flow's netlist, which
+now draws about 1 nA more while clocked, so they read up to 1.5 points of
+efficiency higher than the sign-off run.
 
 =============================================  ===========  ==========================================
 Quantity                                       Typical      Run (netlist)
 =============================================  ===========  ==========================================
 Store voltage, 1.6 V rail, 4 nA load           9.20 V       sign-off, steady at tt (extracted core)
-Efficiency, 7 V store, 20 nA load              24.2 %       ``make sweep-eff``, 7 V point (extracted core)
-Rail current of the overhead blocks            23.8 nA      sign-off, overhead at tt (schematic)
+Efficiency, 7 V store, 20 nA load              22.8 %       sign-off, eff at tt (extracted core)
+Rail current of the overhead blocks            25.0 nA      sign-off, overhead at tt (schematic)
 VH, VL                                         1.770 V,     sign-off, det at tt (schematic)
                                                1.493 V
 Store limit VLIM                               9.247 V      sign-off, lim at tt (schematic)
