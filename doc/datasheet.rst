@@ -29,8 +29,8 @@ The main figures are listed below, at the typical corner (tt, 1.6 V rail,
 27 C) unless the run named says otherwise. "Sign-off" is the sign-off run
 of section 6, which gives every row over the corners. The sweeps of
 section 8 were run on the logic as it stood before the flow's netlist, which
-now draws about 1 nA more while clocked, so they read up to 1.5 points of
-efficiency higher than the sign-off run.
+raised the overhead testbench by 1.2 nA. Their 7 V point reads 24.2 %
+against 22.8 % in the sign-off run.
 
 =============================================  ===========  ==========================================
 Quantity                                       Typical      Run (netlist)
