@@ -93,7 +93,7 @@ the _mc rows.
 | start-up, bursts | at least 3 | 8 (ff_hot; tt 11, ss_cold 9) | extracted core | met |
 | start-up, least store rise | at least 1 mV | 109.9 mV (ss_cold) | extracted core | met |
 | leakage back through the stopped pump | at most 1 nA | 0.013 nA (ff_hot) | extracted core | met |
-| model against transistors | at most 150 mV | 43.5 mV (tt, revision bad910b; ss_cold 36.4 mV, ff_hot 5.9 mV on the logic before the flow's netlist) | model and extracted core | met at tt |
+| model against transistors | at most 150 mV | 43.5 mV (tt; ss_cold 31.9 mV, ff_hot 4.9 mV), revision bad910b | model and extracted core | met |
 | control logic testbench, reset test | 0 failures, 0 unknowns | 0, 0 | model, RTL and gate level in Icarus | met |
 | control logic slack, slow and fast, 5 % derate | at least 0 ns | setup 96.5 ns, hold 0.47 ns (fast) | stock flow, routed | met |
 | control logic routing and antenna violations | 0 | 0 | stock flow, routed | met |
@@ -219,7 +219,10 @@ corner (60, 56 and 111 mV over the last 50), so the table gives its last
 value and no pump_error_mv. Those runs were made on the logic as it stood
 before the flow's netlist. The tt row is from the run of revision bad910b,
 with the flow's netlist, in which the floating pump started from the held
-9 V run. The ss_cold and ff_hot rows have not been rerun on it.
+9 V run. On that revision ss_cold read 31.9 mV (model 9.142 V, transistors
+9.110 V, t_full_s 1.351 s, usable_nj 40.73), with the floating pump settled
+at 9.227 V and pump_error_mv 85.3 mV, and ff_hot read 4.9 mV (9.248 V and
+9.253 V, t_full_s 1.081 s, usable_nj 41.13), its floating pump not settled.
 
 | Corner | Model store | Transistor store | error_mv | Pump alone, model and transistors | pump_error_mv | usable_nj | t_full_s |
 |---|---|---|---|---|---|---|---|
