@@ -133,7 +133,7 @@ sweep-eff-step: all layout
 # SIGNOFF_RUN holds cedstore/ and core/ of a whole sign-off run (make test).
 SIGNOFF_RUN   ?= build/signoff
 RESULTS_LABEL ?=
-STARTUP_RUN   ?= $(SIM_RUNS).startup/spec/startup/tt
+STARTUP_RUN   ?= $(SIM_RUNS).startup/spec/startup/tt_t_stop_12m
 MODEL_RUN     ?= $(SIM_RUNS).model/spec/model/tt_vdd_1.6
 
 datasheet:
@@ -141,7 +141,7 @@ datasheet:
 		$(if $(RESULTS_LABEL),--label "$(RESULTS_LABEL)")
 
 startup-run: all layout
-	$(SIGNOFF) sim -j 2 --samples 0 $(CONFIG) startup --corner tt
+	$(SIGNOFF) sim -j 2 --samples 0 $(CONFIG) startup --corner tt --at t_stop=12m
 
 # The plots need matplotlib and numpy.
 plots:

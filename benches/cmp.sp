@@ -21,7 +21,8 @@ rin    insrc inp   1meg
 * ----------------------------------------------------------------------------
 
 xdut   rail inp inn out 0 cedstore_cmp
-xload  out 0 0 0 rail rail norout sky130_fd_sc_hd__nor2_1
+* the logic's request gate, as rail_hi sees it
+xload  out 0 rail 0 0 rail rail request sky130_fd_sc_hd__o21ai_2
 
 .control
 set num_threads=1

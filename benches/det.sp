@@ -70,7 +70,8 @@ rvref  vrefsrc vref 1meg
 * ----------------------------------------------------------------------------
 
 xdet   rail vref rail_hi 0 cedstore_det
-xload  rail_hi 0 0 0 rail rail runlogic sky130_fd_sc_hd__nor2_1
+* the logic's request gate, with test_en low and full low
+xload  rail_hi 0 rail 0 0 rail rail request sky130_fd_sc_hd__o21ai_2
 
 * ----------------------------------------------------------------------------
 * Fast power-up
@@ -84,7 +85,7 @@ rpower powersupply powerrail 10k
 vvrefp vrefpsrc 0 0.5
 rvrefp vrefpsrc vrefp 1meg
 xdetp  powerrail vrefp powerhi 0 cedstore_det
-xloadp powerhi 0 0 0 powerrail powerrail powerlogic sky130_fd_sc_hd__nor2_1
+xloadp powerhi 0 powerrail 0 0 powerrail powerrail powerrequest sky130_fd_sc_hd__o21ai_2
 
 .control
 set num_threads=1

@@ -35,7 +35,8 @@ rstore storesrc store 100k
 * ----------------------------------------------------------------------------
 
 xlim   rail store vref full 0 cedstore_lim
-xload  full 0 0 0 rail rail runlogic sky130_fd_sc_hd__nor2_1
+* the logic's input inverter of full
+xload  full 0 0 rail rail notfull sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1

@@ -45,13 +45,18 @@ vmid     mid     0       {vdd/2}
 .param max_step = 100n
 .csparam max_step = {max_step}
 
+* End of the run. The third burst ends by 6.8 ms at every corner, so 9 ms
+* leaves at least four bursts; the datasheet's plot runs 12 ms.
+.param t_stop = 9m
+.csparam t_stop = {t_stop}
+
 * the limit and detector dividers carry picoamps, far below the default gmin
 .option gmin=1e-15
 
 .control
 set num_threads=1
 save v(rail) v(run) v(store) v(xdut.xcore.p1) v(xdut.xcore.p2) v(mid)
-tran 1u 12m 0 $&max_step uic
+tran 1u $&t_stop 0 $&max_step uic
 let level = v(mid)[0]
 echo "level_v = $&level"
 wrdata startup.txt v(rail) v(run) v(xdut.xcore.p1) v(xdut.xcore.p2) v(store)

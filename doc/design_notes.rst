@@ -538,6 +538,20 @@ block given its own supply or probe. Those earlier runs are not kept.
    from empty came only at the end of the ramp, 0.25 V past its slow-ramp
    trip, so that figure is a lower bound.
 
+3.18 Comparator loads after the flow
+   The det, lim and cmp testbenches loaded each comparator with the
+   sky130_fd_sc_hd__nor2_1 input of the hand-made logic. The flow's netlist
+   presents rail_hi to an o21ai_2 and full to an inv_1, so the testbenches
+   now load with those gates, biased as in operation (test_en low, full
+   low), and tests/test_bench_loads.py fails when the two part. Loading with
+   the whole cedstore_ctrl instead doubled the det run (128 s against 53 s
+   at tt), with nothing more on either net. With the new loads
+   (``signoff sim signoff/cedstore.toml det`` and ``lim``, schematic) det
+   read vl_fast 1.4738 V at tt and 1.4483 V at ff_hot (1.4734 V and
+   1.4498 V before), and lim read limit_history 16.1 mV at tt and 41.3 mV
+   at ss_cold, first_trip 97.5 mV and 128.3 mV (15.9, 45.2, 97.5 and
+   122.9 mV before). cmp was not rerun, as no row uses it.
+
 4. Pump
 =======
 
@@ -745,6 +759,19 @@ block given its own supply or probe. Those earlier runs are not kept.
    ``signoff sim signoff/cedstore.toml steady --corner tt --at max_step=500n``
    read 9.2022 V and 9.2136 V, so steady stays at 1 us. The split testbench
    is an operating point, with no time step.
+
+5.16 Start-up testbench past its time-out
+   The whole sign-off run of 8b69a74 in a fresh clone stopped the startup
+   testbench at all three corners when it passed the 30 minutes that a run
+   may take, because the model testbench's runs shared the eight cores with
+   it. The run now ends at 9 ms instead of 12 ms, which still holds at
+   least four bursts at every corner (the third ends by 6.8 ms), and the
+   time-out is 60 minutes. Its figures up to 9 ms are those of the 12 ms run
+   except the burst count, and the lowest rail after the first enable was
+   the same at ss_cold (1.367 V, the worst corner). The datasheet's start-up
+   plot keeps 12 ms (``--at t_stop=12m``). The same run took 52 minutes for
+   the steady testbench at ff_hot and 51 minutes for the model testbench at
+   ff_hot against their 60-minute time-outs, which are now 90 minutes.
 
 6. Control and pins
 ===================
