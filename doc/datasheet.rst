@@ -303,9 +303,10 @@ recorded run, named in its caption.
 
    Store, rail and run against time from an empty store and rail, with
    test_en low, on the harvester model and a 100 pF store. Startup
-   testbench at tt (``signoff sim -j 2 --samples 0 signoff/cedstore.toml
-   startup --corner tt``, ``make startup-run``), extracted core, 100 ns
-   largest step.
+   testbench at tt, run for 12 ms (``signoff sim -j 2 --samples 0
+   signoff/cedstore.toml startup --corner tt --at t_stop=12m``, ``make
+   startup-run``), extracted core, 100 ns largest step. The sign-off run
+   stops at 9 ms.
 
 The rail reaches VH 3.44 ms after the start, and the pump then runs in 11
 bursts within the 12 ms of the run. Each burst lasts 89-119 us, about two

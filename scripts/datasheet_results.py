@@ -29,8 +29,8 @@ class ResultsError(Exception):
 CONFIGS = (("cedstore", "signoff/cedstore.toml"), ("core", "signoff/core.toml"))
 
 # testbenches that are not SPICE decks, and what their figures come from
-NOT_SPICE = {"model": "model", "ctrl_tb": "logic RTL", "ctrl_reset": "logic RTL",
-             "flow": "logic, stock flow"}
+NOT_SPICE = {"model": "model", "model_rail": "model, detector schematic",
+             "ctrl_tb": "logic RTL", "ctrl_reset": "logic RTL", "flow": "logic, stock flow"}
 
 
 # ----------------------------------------------------------------------------

@@ -60,12 +60,11 @@ The top cell has the following ports.
 
 ## 2. Results
 
-The figures below come from the whole `.ci/run` of revision cf3689f in a
+The figures below come from the whole `.ci/run` of revision c4fa239 in a
 fresh clone with an empty HOME (`signoff run signoff/cedstore.toml`, with
-`signoff run signoff/core.toml` for the core's DRC, LVS and leakage). In that
-run the model testbenches stopped on a load cell that the flow's netlist no
-longer holds. Revision bad910b repairs them, and the model rows below come
-from `signoff sim` runs of that revision, as section 3 says. The core is the
+`signoff run signoff/core.toml` for the core's DRC, LVS and leakage), which
+took 65.9 minutes on this machine and ended SIGNOFF OPEN for cedstore and
+SIGNOFF PASS for the core. The core is the
 extracted layout wherever a testbench holds it (steady, eff, ratings,
 startup, leak). The detector, limit, comparator, bias, oscillator and logic
 are always schematics with estimated wire loads. The drivers alone (drv,
@@ -81,25 +80,25 @@ the _mc rows.
 | overhead current | at most 40 nA | 25.0 nA (tt) | schematic | met |
 | VH | 1.70-1.85 V | 1.757-1.770 V | schematic | met |
 | VL | 1.45-1.58 V | 1.493-1.500 V | schematic | met |
-| hysteresis | at least 120 mV | 258 mV (ss_cold) | schematic | met |
+| hysteresis | at least 120 mV | 257 mV (ss_cold) | schematic | met |
 | VH, VL, hysteresis over 30 samples | as above | 1.732-1.796 V, 1.458-1.518 V, 266 mV | schematic | met |
-| VLIM | 9.0-10.0 V | 9.20-9.25 V | schematic | met |
+| VLIM | 9.0-10.0 V | 9.21-9.25 V | schematic | met |
 | VLIM over 30 samples | 9.0-10.0 V | 9.07-9.37 V | schematic | met |
 | store divider at 10 V | at most 1 nA | 0.72 nA (ff_hot) | schematic | met |
-| peak pump node | at most 10.5 V | 9.89 V (ff_hot) | extracted core | met |
-| peak MIM voltage | at most 5.0 V | 4.64 V (ff_hot) | extracted core | met |
+| peak pump node | at most 10.5 V | 9.90 V (ff_hot) | extracted core | met |
+| peak MIM voltage | at most 5.0 V | 4.63 V (ff_hot) | extracted core | met |
 | reference and ring start, 10 us and 10 ms ramps | 1 | 1 | schematic | met |
-| start-up, first enable | at most 10 ms | 4.13 ms (ff_hot) | extracted core | met |
-| start-up, bursts | at least 3 | 8 (ff_hot; tt 11, ss_cold 9) | extracted core | met |
+| start-up, first enable | at most 10 ms | 4.14 ms (ff_hot) | extracted core | met |
+| start-up, bursts in 9 ms | at least 3 | 5 (ff_hot; tt 7, ss_cold 6) | extracted core | met |
 | start-up, least store rise | at least 1 mV | 109.9 mV (ss_cold) | extracted core | met |
 | leakage back through the stopped pump | at most 1 nA | 0.013 nA (ff_hot) | extracted core | met |
-| model against transistors | at most 150 mV | 43.5 mV (tt; ss_cold 31.9 mV, ff_hot 4.9 mV), revision bad910b | model and extracted core | met |
+| model against transistors | at most 150 mV | 43.5 mV (tt; ss_cold 31.9 mV, ff_hot 4.9 mV) | model and extracted core | met |
 | control logic testbench, reset test | 0 failures, 0 unknowns | 0, 0 | model, RTL and gate level in Icarus | met |
 | control logic slack, slow and fast, 5 % derate | at least 0 ns | setup 96.5 ns, hold 0.47 ns (fast) | stock flow, routed | met |
 | control logic routing and antenna violations | 0 | 0 | stock flow, routed | met |
 | stretch: efficiency | at least 20 % | 22.8 % (tt) | extracted core | met |
 | stretch: store voltage | at least 8.0 V | 9.20 V (tt) | extracted core | met |
-| stretch: usable energy, 1 nF from empty | printed | 41.13 nJ (tt; ss_cold 40.72 nJ) | model | printed |
+| stretch: usable energy, 1 nF from empty | printed | 40.73 nJ (ss_cold; tt 41.14 nJ, ff_hot 41.13 nJ) | model | printed |
 
 The overhead figure is the average rail current over 20 clock periods of a
 transient that starts after a 1 ms rail ramp, with test_en raised after the
@@ -119,15 +118,15 @@ their worst figures in the same run.
 | overhead_open, test pin open | at most 40 nA | 10.5 nA (tt) | schematic | met |
 | test_pin_open_low, open test pin | at most 0.1 V | 1.1 mV (ss_cold) | schematic | met |
 | no_rebound, detector after a rail step (also 30 samples) | 0 | 0 | schematic | met |
-| vh_fast, VH on the harvester's 2 V/ms rise | 1.70-1.85 V | 1.784 V (ss_cold) | schematic | met |
-| vl_fast, VL on a burst's 10 V/ms fall | 1.45-1.58 V | 1.4498 V (ff_hot) | schematic | pending |
+| vh_fast, VH on the harvester's 2 V/ms rise | 1.70-1.85 V | 1.783 V (ss_cold) | schematic | met |
+| vl_fast, VL on a burst's 10 V/ms fall | 1.45-1.58 V | 1.4483 V (ff_hot) | schematic | pending |
 | det_power_up, detector after a 50 us power-up | 0 | 0 | schematic | met |
 | vlim_rated, VLIM for the drain rating (also 30 samples) | at most 9.5 V | 9.25 V (9.37 V over samples) | schematic | met |
 | peak_node_raised, trip at 9.5 V and a 1.9 V rail | at most 10.5 V | 10.37 V (ss_cold) | extracted core | met |
-| peak_cap_raised | at most 5.0 V | 4.77 V (ss_cold) | extracted core | met |
+| peak_cap_raised | at most 5.0 V | 4.76 V (ss_cold) | extracted core | met |
 | peak_cap_split, 1 TOhm across either half of a pair | at most 5.0 V | 4.87 V (ss_cold) | pump schematic | met |
-| limit_history, trip against store history | at most 20 mV | 45.2 mV (ss_cold) | schematic | pending |
-| first_trip, first trip after a charge from empty | within 50 mV | 122.9 mV (ss_cold; tt 97.5 mV) | schematic | pending |
+| limit_history, trip against store history | at most 20 mV | 41.3 mV (ss_cold) | schematic | pending |
+| first_trip, first trip after a charge from empty | within 50 mV | 128.3 mV (ss_cold; tt 97.5 mV) | schematic | pending |
 | rail_floor, least rail in start-up | at least 1.2 V | 1.37 V (ss_cold) | extracted core | met |
 | model_vh, model's rail level where rail_hi rises | 1.70-1.85 V | 1.759-1.770 V | model, detector schematic | met |
 | model_vl, model's rail level where rail_hi falls | 1.45-1.58 V | 1.492-1.497 V | model, detector schematic | met |
@@ -138,10 +137,9 @@ reason, and every part not yet built. Two planted circuit faults (the bias
 reference's start-up pulling only its gate line, and the detector comparing
 the wrong tap), one planted layout fault (a dropped via on a phase line) and
 one planted logic fault (test_en driving run past full) are caught by the
-sign-off runs of cf3689f. The detector fault has a second entry, on the
-model's VH (model_vh), which that run could not judge because model_rail
-stopped. On a patched copy of the repaired revision (bad910b) model_rail at
-tt reads model_vh 1.511 V, outside its window, and unpatched 1.759-1.770 V. The crossings of the specification's ranges and
+sign-off run of c4fa239. The detector fault has a second entry, on the
+model's VH (model_vh), which the same run caught (model_vh 1.509-1.511 V
+patched against 1.759-1.770 V unpatched). The crossings of the specification's ranges and
 the longer runs are recorded in `doc/design_review.rst`.
 
 ## 3. Model
@@ -209,29 +207,21 @@ that moment (`usable_nj`, 0.5 C (V^2 - 1.8^2)). Its trace goes to
 `model_charge.csv` in the run folder. The 1 nF figures at a 0.5 us step are
 printed beside them.
 
-The results below come from the model testbench run at each corner with
-`signoff sim -j 1 --samples 0 --at vdd=1.6 signoff/cedstore.toml model
---corner C`. The transistor stores are from the extracted core, and the
-model stores, usable_nj and t_full_s from the model. At tt and ss_cold the
-floating pump started from the generic profile, and at ff_hot from the last
-instant of the held 9 V run. It had not settled after 300 periods at any
-corner (60, 56 and 111 mV over the last 50), so the table gives its last
-value and no pump_error_mv. Those runs were made on the logic as it stood
-before the flow's netlist. The tt row is from the run of revision bad910b,
-with the flow's netlist, in which the floating pump started from the held
-9 V run. On that revision ss_cold read 31.9 mV (model 9.142 V, transistors
-9.110 V, t_full_s 1.351 s, usable_nj 40.73), with the floating pump settled
-at 9.227 V and pump_error_mv 85.3 mV, and ff_hot read 4.9 mV (9.248 V and
-9.253 V, t_full_s 1.081 s, usable_nj 41.13), its floating pump not settled.
+The results below come from the model testbench at a 1.6 V rail in the
+whole sign-off run of revision c4fa239 (runs `model/C_vdd_1.6`). The
+transistor stores are from the extracted core, and the model stores,
+usable_nj and t_full_s from the model. The floating pump starts from the
+last instant of the held 9 V run, and it settled within its 300 periods
+only at ss_cold, so pump_error_mv is printed there alone.
 
 | Corner | Model store | Transistor store | error_mv | Pump alone, model and transistors | pump_error_mv | usable_nj | t_full_s |
 |---|---|---|---|---|---|---|---|
 | tt | 9.244 V (on the limit) | 9.201 V | 43.5 | 10.458 V, 10.572 V and not settled | none | 41.14 | 0.752 |
-| ss_cold | 9.142 V (on the pump) | 9.105 V | 36.4 | 9.142 V, 9.065 V and rising | none | 40.72 | 1.226 |
-| ff_hot | 9.248 V (on the limit) | 9.254 V | 5.9 | 12.454 V, 12.362 V and rising | none | 41.13 | 1.072 |
+| ss_cold | 9.142 V (on the pump) | 9.110 V | 31.9 | 9.142 V, 9.227 V settled | 85.3 | 40.73 | 1.351 |
+| ff_hot | 9.248 V (on the limit) | 9.253 V | 4.9 | 12.454 V, 12.362 V and not settled | none | 41.13 | 1.081 |
 
 The 1 nF figures agree within 0.03 % at a 0.5 us model step (t_full_s
-0.7524 s at tt). Run again at half their 0.5 us step, the held pump runs at tt
+0.7515 s at tt). Run again at half their 0.5 us step, the held pump runs at tt
 moved the output currents by under 0.7 % and the rail currents by under
 1.3 %, which moves VOC by 12 mV and ROUT by 1 %.
 
@@ -318,7 +308,7 @@ the logic, Python 3, GNU make and patch, and the sky130A kit under
 | `make sim` | runs the whole circuit at the typical corner and prints the store voltage and the efficiency |
 | `make crossings` | runs each block's shortest testbench at the crossings of the specification's ranges, outside CI |
 | `make sweeps` | runs the datasheet's sweeps at tt outside CI (store against rail, efficiency against store and load) and records them in `doc/sweeps` |
-| `make startup-run` | runs the startup testbench at tt for the start-up curve |
+| `make startup-run` | runs the startup testbench at tt for 12 ms, for the start-up curve |
 | `make datasheet` | regenerates the datasheet's results table from the sign-off run in `build/signoff` |
 | `make plots` | draws the datasheet's curves from the recorded runs (needs matplotlib and numpy) |
 | `make plot-model` | draws the model's 1 nF charge curve from the model testbench's run folder |
