@@ -79,6 +79,13 @@ class Table(unittest.TestCase):
         self.assertEqual(table["overhead"]["limit"], "at most 40 nA")
         self.assertEqual(table["leak"]["source"], "extracted core alone")
 
+    def test_model_sources(self):
+        self.assertEqual(results.source("nofolder", "model", "tt", "schematic"), "model")
+        self.assertEqual(results.source("nofolder", "model_rail", "ss_cold", "schematic"),
+                         "model, detector schematic")
+        with self.assertRaises(results.ResultsError):
+            results.source("nofolder", "det", "tt", "schematic")
+
     def test_open_rows(self):
         table, _, _ = self.table()
         self.assertEqual(table["vl_fast"]["status"], "missed")
