@@ -147,17 +147,19 @@ set trip_fall_ref = "$&fall_ref"
 * ----------------------------------------------------------------------------
 
 * The store rises from 0 V to 0.25 V past the slow-ramp trip in about 0.2 s,
-* as the pump fills an empty 100 pF store. Each well junction then takes its
+* as the pump fills an empty 100 pF store, and goes on at that rate to 1 V
+* past it, so that a late trip is still found. Each well junction takes its
 * charge from 0 V, about a quarter more than its capacitance at the trip
 * would give, and the picoamp stack cannot make up the difference in time.
-let vend = $center + 0.25
-let rate_empty = vend/0.2
+let rate_empty = ($center + 0.25)/0.2
+let vend = $center + 1
+let tend = 1.5e-3 + vend/rate_empty
 alterparam vstart=0
 alterparam vmid=0
 alterparam vstop=$&vend
 alterparam rate=$&rate_empty
 reset
-tran 200u 202m
+tran 200u $&tend
 let empty = -1
 meas tran empty find v(store) when v(full)=0.7 rise=1 > /dev/null
 set trip_empty = "$&empty"
@@ -207,15 +209,17 @@ if slow > 0
   end
 end
 
-* first trip after a charge from empty, against the slow ramp
-if slow > 0
-  let empty = $trip_empty
-  if empty > 0
+* first trip after a charge from empty, and against the slow ramp
+let empty = $trip_empty
+if empty > 0
+  let vlim_empty = empty
+  print vlim_empty
+  if slow > 0
     let empty_mv = 1000*(empty - slow)
     print empty_mv
-  else
-    echo "lim trip from empty missed"
   end
+else
+  echo "lim trip from empty missed"
 end
 
 * positive is current out of the store source into the divider
