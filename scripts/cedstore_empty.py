@@ -86,6 +86,9 @@ def ratings_deck(decks, v_store, state):
         line = re.sub(r"^\.include\s+(benches/\S+)",
                       lambda match: ".include " + decks.path(match.group(1)), line)
         if line.strip() == ".control":
+            missing = [name for name in state_names() if name not in state]
+            if missing:
+                raise MeasureError("no divider state for " + " ".join(missing))
             body += [f".ic v(xdut.xlim.n{node})={state[f'state_n{node}']:.6g}"
                      for node in range(1, LIM_NODES + 1)] + [""]
         body.append(line)

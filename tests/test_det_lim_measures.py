@@ -173,6 +173,15 @@ class LimBench(unittest.TestCase):
     def test_first_trip_known_answer(self):
         figures = self.case(["rdiv store 0 20g"])
         self.assertAlmostEqual(figures["empty_mv"], 0.0, delta=0.5)
+        self.assertAlmostEqual(figures["vlim_empty"], 9.3, delta=0.002)
+
+    def test_late_first_trip(self):
+        # an 8 ms lag puts the fast-ramp trip 180 mV above the slow one, so
+        # no VLIM is printed, while the 47.85 V/s fill trips 383 mV late,
+        # past the 0.25 V that the fill once ended at
+        figures = self.case([], lag=8e-3)
+        self.assertNotIn("vlim", figures)
+        self.assertAlmostEqual(figures["vlim_empty"], 9.683, delta=0.01)
 
     def test_first_trip_lagging(self):
         # a 0.5 ms lag puts the 47.8 V/s trip from empty 22.6 mV above the
@@ -198,6 +207,7 @@ class LimBench(unittest.TestCase):
         figures = self.case([], limit=12.0)
         self.assertNotIn("vlim", figures)
         self.assertNotIn("empty_mv", figures)
+        self.assertNotIn("vlim_empty", figures)
 
 
 if __name__ == "__main__":
