@@ -15,8 +15,9 @@ Dickson pump of diode-connected pfet_g5v0d10v5 devices lifts charge from the
 harvester's 1.40-1.85 V rail into the store. It runs in hysteretic bursts
 under a rail detector, which starts the pump when the rail rises through VH
 (1.75 V) and stops it when the rail falls through VL (1.50 V), so the pump
-spends only the charge that the harvester has put on the rail. A store-limit comparator stops
-the pump at VLIM (9.25 V), below the 10.5 V drain rating of the pump devices.
+spends only the charge that the harvester has put on the rail. A
+store-limit comparator stops the pump at VLIM (9.25 V at tt, 9.44 V at ss
+and 70 C), below the 10.5 V drain rating of the pump devices.
 The oscillator, drivers, both comparators and the logic draw about 25 nA
 from the rail.
 
@@ -129,7 +130,7 @@ of the rail.
 Pin        Direction  Range                 Function
 =========  =========  ====================  ===============================================
 rail       supply     1.40-1.85 V           harvester rail, which feeds every block
-store      output     0 V to VLIM           store capacitor, up to about 9.4 V peak
+store      output     0 V to VLIM           store capacitor, up to 9.55 V peak
 vref       input      0.5 V through 1 MOhm  reference of both comparators
 test_en    input      0 V to rail           forces the pump on past the rail detector,
                                             held low in the IP when open (about 0.5 nA)
@@ -142,7 +143,9 @@ vss        supply     0 V                   ground
 =======================
 
 The IP is specified over the conditions below. The rows of section 6 are
-checked at three corners that span them.
+checked at the three corners below. The store limit trips highest at ss and
+70 C, where its stack is weakest against its well junctions, so the limit
+and the ratings after a charge from empty are also checked there.
 
 ============================  ===========  ===========  ===========  ===============================
 Condition                     Minimum      Typical      Maximum      Note
@@ -230,8 +233,9 @@ II and IV). The move to SKY130 changed the points below.
        every corner.
    * - Store limit
      - none, 10 V with the output open (IV)
-     - a comparator stops the pump at VLIM 9.25 V, from a 37-element
-       stacked-MOS divider at tap 2 drawing under 1 nA
+     - a comparator stops the pump at VLIM 9.25 V (9.44 V at ss and
+       70 C), from a 37-element stacked-MOS divider at tap 2 drawing under
+       1 nA
      - The last pump node rises above the store by a diode drop and the
        ripple, and must stay below the 10.5 V drain rating, each half of
        the store's pair below 5.0 V.
@@ -472,9 +476,13 @@ own 1 us step, which at tt agreed with 0.5 us within 1 mV (design notes,
 
 The store is not part of the top cell. It must be a series pair of
 cap_mim_m3_1 of at least 100 pF, from store to vss, because one MIM holds
-only 5.0 V and the store reaches about 9.4 V at its peak. The ratings rows
-of section 6 are shown for 100 pF. A smaller store moves further in one
-pump period, so the limit's overshoot and the highest pump node rise.
+only 5.0 V and the store reaches 9.55 V at its peak (ratings_empty at ss,
+70 C and the 1.9 V rail, extracted core). The ratings rows of section 6 are
+shown for 100 pF. A smaller store moves further in one pump period, so the
+limit's overshoot and the highest pump node rise. At ss, 70 C and low
+passives, outside the three corners, a charge from empty leaves the store
+at 9.78 V and the last pump node at 10.61 V, over its 10.5 V rating. That
+case is open (design notes, 3.19).
 
 A series pair has no DC path to its mid node, so the split between its
 halves follows the leakage of the two halves. The user must hold the mid

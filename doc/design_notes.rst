@@ -227,8 +227,7 @@ block given its own supply or probe. Those earlier runs are not kept.
    femtoamps, below the leakage of its own n-wells, so the tap would sag on
    silicon. The elements are now low-threshold 1.8 V pfets, each in its own
    well on its top node, so no device sees more than the element voltage.
-   An element length of 64 um keeps the stack under 1 nA at ff_hot with the
-   well leakage counted.
+   Their size is now set by the leakage at ss and 70 C (3.19).
 
 3.6 Limit tap lagged the store
    The well capacitance of each stack node gave the picoamp stack a lag of
@@ -241,9 +240,7 @@ block given its own supply or probe. Those earlier runs are not kept.
    24 fF at node 1 falling to 12 fF at node 36, and the comparator 60 fF, so
    the tap moved 7.6 % too far on a store change and the trip depended on
    where the store came from (87 mV at tt in the history case of the lim
-   testbench). The feeds are now sized from those loads, and the history
-   figure is 5.2 mV at tt and 0.4 mV at ff_hot. At ss_cold it is 49 mV,
-   because the DC ratio of the 0.4 pA stack itself moves with gmin (open).
+   testbench). The feeds are now sized from those loads (3.15, 3.19).
 
 3.7 VLIM high at ff_hot
    With the limit wells modelled by the kit's deep n-well diode, their leakage
@@ -429,7 +426,7 @@ block given its own supply or probe. Those earlier runs are not kept.
    and the slow VH is 1.770 V at tt, 1.757 V at ss_cold and 1.769 V at
    ff_hot.
 
-3.15 First trip after a charge from empty (open)
+3.15 First trip after a charge from empty
    The feeds of the limit divider were sized from the well junctions'
    capacitance at the bias of a 9.25 V store. A junction charged from 0 V
    takes 8 % (node 1) to 29 % (node 36) more charge than that capacitance
@@ -484,10 +481,10 @@ block given its own supply or probe. Those earlier runs are not kept.
    20 mV of the limit_history row, which tt meets today. No sizing of linear
    feeds meets both rows, because the same MIMs must serve a small move about
    9.25 V and a charge from 0 V, and the junctions differ between the two.
-   The 40 % is about the most that keeps the history at tt under 20 mV. The
-   first trip is then 9.34 V at tt and 9.33 V at ss_cold, under the 9.5 V of
-   the vlim_rated row, and 1.8 mV from the slow ramp at ff_hot, where the
-   stack follows the store. The row stands in the pending list.
+   The 40 % is about the most that kept the history at tt under 20 mV with
+   the 2.1 pF tap network of the time. With the 16.6 pF network of 3.19,
+   which holds the tap to node 20, feeds 15 % above the 40 % sizing meet both
+   rows at tt, ss_cold and ff_hot.
 
 3.16 Simulator gmin at ss_cold
    At ss_cold the limit stack carries 0.4 pA at a 10 V store, while gmin at
@@ -551,6 +548,83 @@ block given its own supply or probe. Those earlier runs are not kept.
    1.4498 V before), and lim read limit_history 16.1 mV at tt and 41.3 mV
    at ss_cold, first_trip 97.5 mV and 128.3 mV (15.9, 45.2, 97.5 and
    122.9 mV before). cmp was not rerun, as no row uses it.
+
+3.19 Last pump node over its rating at ss and 70 C
+   At ss and 70 C the limit's stack carried 23 pA at a 10 V store, 31 times
+   less than at ff_hot, while each of its 36 well junctions leaks 0.13 pA
+   there. The junctions took about a fifth of the stack current before it
+   reached the tap, so the slow-ramp trip read 9.533 V. During a 0.2 s fill
+   from empty they also drained the MIM feeds of the middle nodes, which at
+   node 10 carry less than twice the leakage, and the stack dragged the tap
+   after those nodes. The first trip after the fill came at 9.945 V (lim at
+   ss_cold and 70 C, schematic), and the whole circuit started from that
+   state at the 1.9 V limiter rail lifted the last pump node to 10.580 V
+   (ratings_empty, extracted core), against its 10.5 V rating. The lim
+   testbench had run at ss only at 0 C, and the ratings testbench starts the
+   divider at its settled ratio.
+
+   ratings_empty now fills the limit alone from 0 V at 49 V/s, reads every
+   divider node where full first rises, and starts the ratings testbench from
+   that store level and divider state. Three changes were made in turn and
+   kept, each run in lim at tt, ss_cold, ff_hot and ss_cold at 70 C and in
+   ratings_empty at ss_cold, 70 C and 1.9 V. The table gives the figures
+   after each (first trip is after the fill; history and first trip at tt
+   and ss_cold are the rows limit_history and first_trip).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - ss 70 C slow ramp
+        - ss 70 C first trip
+        - last pump node
+        - tt history, first trip
+        - ss_cold history, first trip
+      * - none
+        - 9.533 V
+        - 9.945 V
+        - 10.580 V
+        - 16.1 mV, 97.5 mV
+        - 41.3 mV, 124.6 mV
+      * - tap network 2.1 to 16.6 pF, devices 8 to 6.4 um long (0.90 nA at
+          ff_hot)
+        - 9.515 V
+        - 9.604 V
+        - 10.364 V
+        - 5.5 mV, 78.5 mV
+        - 23.7 mV, 84.7 mV
+      * - devices 0.6 um wide and 8.85 um long, wells 110 um2
+        - 9.439 V
+        - 9.626 V
+        - 10.389 V
+        - 6.0 mV, 83.9 mV
+        - 26.7 mV, 89.3 mV
+      * - feeds 15 % larger
+        - 9.437 V
+        - 9.546 V
+        - 10.366 V
+        - 17.7 mV, -7.5 mV
+        - 14.3 mV, 42.0 mV
+
+   The wider devices help because the ff/ss spread of the stack current at
+   70 C is 20 at 0.6 um against 35 at 0.42 um, so the same 0.905 nA at
+   ff_hot leaves 45 pA at ss and 70 C, while the wells grow by about 37 %.
+   On the second change, tap networks of 25 pF and 33 pF lowered the first
+   trip at ss and 70 C to 9.572 V and 9.509 V but left the history trips at ss_cold unread, and
+   feeds 25 % larger put the first trip at tt 77 mV early. Neither was kept.
+   VLIM over 30 samples at tt is now 9.093-9.352 V (sigma 54 mV).
+
+   The first trip at ss and 70 C stays 46 mV over the 9.5 V of the rated
+   limit (first_trip_hot, pending). ratings_empty at 1.9 V reads 10.366 V at
+   ss and 70 C, 10.161 V and 10.083 V at ss and 0 C and 27 C, and at most
+   10.107 V at tt and ff at 0, 27 and 70 C. At ss, 70 C and low passives (sweeps/crossings.toml,
+   ss_cold_low_passives) it fails: the fill leaves the first trip at 9.795 V
+   and the last pump node reaches 10.609 V, with 4.905 V on a MIM. There the
+   MIM is 11 % under nominal and the well junctions 13 % over, so the feeds
+   of the middle nodes fall about a quarter short, and lim at 0 C there reads
+   history 105.5 mV and the first trip 226 mV late. Ballast of 300 fF at
+   nodes 3 to 6 with its feeds did not move that first trip. Both cases are
+   pending (crossing_ratings_low_passives, crossing_lim_low_passives).
 
 4. Pump
 =======

@@ -151,7 +151,7 @@ row says otherwise.
 ================================
 
 The first circuit was read from its netlists and from the waveforms of its
-sign-off run. The table lists the findings V1 to V12 in the same form as
+sign-off run. The table lists the findings V1 to V13 in the same form as
 section 2. Section numbers in the fix column are those of the design notes.
 
 .. list-table::
@@ -264,6 +264,12 @@ section 2. Section numbers in the fix column are those of the design notes.
      - lowers efficiency; adds to V3
      - 13 stages, the least that delivers 20 nA into 7 V at ss_cold (4.4)
      - pump; steady and eff on the extracted core at every corner
+   * - V13
+     - At ss and 70 C a fill from empty left the trip at 9.94 V and the
+       last pump node at 10.58 V.
+     - breaks the drain rating
+     - wider divider devices, 16.6 pF tap, larger feeds (3.19)
+     - ratings_empty, lim
 
 4. Runs outside CI
 ==================
@@ -366,12 +372,12 @@ The table gives the main figures and every miss.
      - VH 1.768 V, VL 1.498 V, fast 1.766 V and 1.460 V
      - VH 1.760 V, VL 1.501 V, fast 1.792 V and 1.471 V
    * - lim
-     - VLIM 9.203 V, **history 45.4 mV**, **first trip from empty 132 mV
-       late**
-     - VLIM 9.247 V, history 0.1 mV, first trip -1.7 mV
-     - VLIM 9.248 V, history 0.8 mV, first trip -7.7 mV
-     - **no figure**: the first trip from empty did not come within the
-       ramp's 0.25 V past the slow trip, and the other figures rest on it
+     - VLIM 9.207 V, **history 24.1 mV**, first trip 37.3 mV; at 70 C
+       9.437 V, first trip 9.547 V, ratings_empty 10.366 V
+     - VLIM 9.248 V, history 1.0 mV, first trip 3.0 mV
+     - VLIM 9.248 V, history 7.2 mV, first trip -7.7 mV
+     - VLIM 9.210 V, **history 105.5 mV**, **first trip from empty 226 mV
+       late**; at 70 C first trip 9.794 V and ratings_empty **10.609 V**
    * - leak
      - 0.0085 nA
      - 0.0080 nA
@@ -386,8 +392,10 @@ The table gives the main figures and every miss.
      - 16.2 nA at 29.1 kHz; pin open 3.3 nA with the clock stopped, pin at
        1.1 mV
 
-The misses that are not already pending rows of the sign-off (vl_fast,
-limit_history, first_trip) stand in the pending list as crossing rows. The
+The misses that are not already pending rows of the sign-off (vl_fast)
+stand in the pending list as crossing rows. The lim rows and ratings_empty
+are of the limit of design notes 3.19, and ratings_empty holds the
+extracted core at the 1.9 V rail. The
 overhead limit is stated at tt, so the hot figures are recorded, not judged.
 
 6. Findings on the clocked control logic

@@ -4,7 +4,7 @@ cedstore is a store-charger IP for a wireless-powered sensor tag on SKY130. A
 clocked 13-stage Dickson pump of diode-connected pfet_g5v0d10v5 devices, each
 in its own bulk-switched n-well, lifts charge from the harvester's 1.40-1.85 V
 rail into an on-chip store above 7 V. It runs in hysteretic bursts under a rail
-detector, and a store-limit comparator stops it near 9.25 V, below the 10.5 V
+detector, and a store-limit comparator stops it near 9.25 V (9.44 V at ss and 70 C), below the 10.5 V
 drain rating. Its own overhead is a few tens of nanoamps.
 
 The scheme is that of the reference paper on high-voltage on-chip energy
@@ -319,8 +319,8 @@ SIGNOFF OPEN means that every check that failed stands in `signoff/pending`,
 which CI prints.
 
 The store is the user's. It must be a series pair of cap_mim_m3_1 of at
-least 100 pF, because one MIM holds only 5.0 V and the store reaches about
-9.4 V. A series pair has no DC path to its mid node, so the split follows
+least 100 pF, because one MIM holds only 5.0 V and the store reaches 9.55 V
+after a charge from empty at ss and 70 C. A series pair has no DC path to its mid node, so the split follows
 the leakage of the two halves. The user must hold the mid node at half the
 store, for example with two equal reverse-biased diodes or matched picoamp
 leakers across the halves, far above the MIM leakage and far below the
