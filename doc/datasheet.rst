@@ -30,18 +30,19 @@ The main figures are listed below, at the typical corner (tt, 1.6 V rail,
 27 C) unless the run named says otherwise. "Sign-off" is the sign-off run
 of section 6, which gives every row over the corners. The sweeps of
 section 8 were run on the logic as it stood before the flow's netlist, which
-raised the overhead testbench by 1.2 nA. Their 7 V point reads 24.2 %
-against 22.8 % in the sign-off run.
+raised the overhead testbench by 1.2 nA, and before the store limit of
+design notes 3.19. Their 7 V point reads 24.2 % against 23.8 % in the
+sign-off run.
 
 =============================================  ===========  ==========================================
 Quantity                                       Typical      Run (netlist)
 =============================================  ===========  ==========================================
-Store voltage, 1.6 V rail, 4 nA load           9.20 V       sign-off, steady at tt (extracted core)
-Efficiency, 7 V store, 20 nA load              22.8 %       sign-off, eff at tt (extracted core)
-Rail current of the overhead blocks            25.0 nA      sign-off, overhead at tt (schematic)
+Store voltage, 1.6 V rail, 4 nA load           9.23 V       sign-off, steady at tt (extracted core)
+Efficiency, 7 V store, 20 nA load              23.8 %       sign-off, eff at tt (extracted core)
+Rail current of the overhead blocks            25.9 nA      sign-off, overhead at tt (schematic)
 VH, VL                                         1.770 V,     sign-off, det at tt (schematic)
                                                1.493 V
-Store limit VLIM                               9.247 V      sign-off, lim at tt (schematic)
+Store limit VLIM                               9.242 V      sign-off, lim at tt (schematic)
 Clock frequency                                20.5 kHz     sign-off, osc at tt (schematic)
 First pump enable from empty                   3.44 ms      ``make startup-run`` (extracted core)
 Store leakage through the stopped pump         0.013 nA     sign-off, leak at ff_hot (extracted core)
@@ -327,22 +328,22 @@ testbench is discussed in section 8.4.
 
    Store and rail against time as the real-number model charges a 1 nF
    store from empty on the 300 nA harvester, with test_en low and no load.
-   Model testbench at tt (``signoff sim -j 2 --samples 0 --at vdd=1.6
-   signoff/cedstore.toml model --corner tt``, ``make plot-model``), with
+   Model testbench at tt and a 1.6 V rail in the sign-off run of section 6
+   (``make plot-model MODEL_RUN=DIR``), with
    the model's parameters characterised in the same run from the blocks at
    tt, the core extracted.
 
-The model reaches VLIM (9.247 V) after 0.752 s, and the store then holds
+The model reaches VLIM (9.242 V) after 0.751 s, and the store then holds
 41.1 nJ above a 1.8 V load floor (row usable_energy). Both agree within
-0.03 % at half the model's 1 us step. The rail runs in bursts between VH
+0.04 % at half the model's 1 us step. The rail runs in bursts between VH
 and VL while the pump is strong. Above about 8.9 V the pump's open-circuit
 voltage at the rail comes near the store, and the rail then rests just
 above VL with the pump running until the limit trips.
 
 In the same run the model's steady store at a 1.6 V rail and 4 nA was
-9.244 V against 9.201 V from the extracted transistors, 43.5 mV apart
+9.242 V against 9.233 V from the extracted transistors, 9.4 mV apart
 (row model, at most 150 mV). The model's parameters at tt were VH 1.770 V,
-VL 1.494 V, VLIM 9.247 V, a 20.5 kHz clock, 10.6 nA idle and 14.5 nA
+VL 1.494 V, VLIM 9.242 V, a 20.5 kHz clock, 10.6 nA idle and 14.8 nA
 clocked overhead, a pump of 10.76 V open-circuit behind 75.1 MOhm at a
 1.6 V rail rising 14.3 V per volt of rail, and 150 nA plus 13.3 times the
 output current from the rail while running. The comparison of the pump

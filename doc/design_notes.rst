@@ -626,6 +626,15 @@ block given its own supply or probe. Those earlier runs are not kept.
    nodes 3 to 6 with its feeds did not move that first trip. Both cases are
    pending (crossing_ratings_low_passives, crossing_lim_low_passives).
 
+   The feeds now add about 3 pF to the store, and the start-up bursts moved.
+   In the sign-off run of fc50e46 a run pulse with no phase edge, which the
+   burst registers gave with rail_hi and full both low, fell among the first
+   three bursts at ff_hot (startup_rise -0.84 mV), and a burst at tt skipped
+   one p2 (phases_alternate 0). Both rows held before and are pending. The
+   overhead testbench at tt reads 25.9 nA against 25.0 nA with the earlier
+   limit (24.955 nA in the same testbench at that revision's limit), which is
+   not yet traced.
+
 4. Pump
 =======
 
