@@ -17,7 +17,8 @@ under a rail detector, which starts the pump when the rail rises through VH
 (1.75 V) and stops it when the rail falls through VL (1.50 V), so the pump
 spends only the charge that the harvester has put on the rail. A
 store-limit comparator stops the pump at VLIM (9.25 V at tt, 9.44 V at ss
-and 70 C), below the 10.5 V drain rating of the pump devices.
+and 70 C, lim in the sign-off run of section 6), below the 10.5 V drain
+rating of the pump devices.
 The oscillator, drivers, both comparators and the logic draw about 25 nA
 from the rail.
 
@@ -131,7 +132,7 @@ of the rail.
 Pin        Direction  Range                 Function
 =========  =========  ====================  ===============================================
 rail       supply     1.40-1.85 V           harvester rail, which feeds every block
-store      output     0 V to VLIM           store capacitor, up to 9.55 V peak
+store      output     0 V to VLIM           store capacitor, up to 9.55 V peak (section 9)
 vref       input      0.5 V through 1 MOhm  reference of both comparators
 test_en    input      0 V to rail           forces the pump on past the rail detector,
                                             held low in the IP when open (about 0.5 nA)

@@ -635,6 +635,20 @@ block given its own supply or probe. Those earlier runs are not kept.
    limit (24.955 nA in the same testbench at that revision's limit), which is
    not yet traced.
 
+3.20 Leakage compensation at the tap not usable
+   Before 3.19, a current into the tap matched to the well leakage was tried
+   in copies of the lim testbench, because it cancels the leakage's effect on
+   the ratio at every stack current. Three forms failed. The kit's p+ to
+   n-well diodes (diode_pd2nw_05v5, and pw2dn alike) carry a series
+   resistance that makes ngspice's roundoff about 0.2 uA at an anode off
+   ground, so the tap collapsed to 0 V. A high-voltage pfet mirror from the
+   store leaked 0.30 nA at tt with 8 V from gate to drain, far above the
+   picoamps it was to mirror. An ideal current source of 17 wells' leakage
+   into the tap, standing in for a mirror from the rail, put VLIM at 9.268 V
+   at ss and 70 C, but with the store empty it lifted the tap to 0.69 V at
+   ss_cold, above vref, so full would hold the pump off from empty. None is
+   in the design.
+
 4. Pump
 =======
 

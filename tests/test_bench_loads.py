@@ -3,11 +3,16 @@
 # ============================================================================
 
 import os
+import shutil
+import sys
 import tempfile
 import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CTRL = os.path.join(ROOT, "spice", "cedstore_ctrl.spice")
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import cedstore_empty  # noqa: E402
+from cedstore_model import Decks  # noqa: E402
 
 
 class LoadError(Exception):
@@ -90,6 +95,12 @@ class Loads(unittest.TestCase):
 
     def test_comparator_drives_the_request_gate(self):
         self.check("cmp.sp", "out", "rail_hi")
+
+    def test_fill_drives_the_full_inverter(self):
+        work = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, work)
+        deck = cedstore_empty.fill_deck(Decks(work, "header.spice", "cells.spice", ROOT))
+        self.assertEqual(gate_inputs(os.path.join(work, deck), "full"), gate_inputs(CTRL, "full"))
 
 
 if __name__ == "__main__":
